@@ -1,0 +1,43 @@
+"""INV_X1: flexcell's inverter, finished on the Chirb template."""
+
+import sys
+
+from chirb import draw, finish, flexplan, template
+from chirb.draw import snap
+from chirb.kit import RULES
+
+NETS = {"i": "A", "nq": "Y", "vss": "VSS", "vdd": "VDD"}
+
+
+def build(path, t=None):
+    t = t or template.load()
+    cell = draw.Cell("INV_X1", t)
+    placed = finish.place(cell, flexplan.plan(t, "inv", drive=1), NETS)
+    (gate_x, _), = placed.gates
+
+    # output strip over both drains
+    drains = placed.contacts["Y"]
+    x = drains[0][0]
+    strip = finish.signal_strip(cell, x, [y for _, y in drains])
+    cell.box("Metal1.pin", strip.left, strip.bottom, strip.right, strip.top)
+    cell.text("Metal1.text", "Y", x, t.gate_contact_y)
+
+    # input bar on the gate contact track, reaching the first Metal2 track
+    track = t.metal2_tracks(cell.width)[0]
+    contact_x = snap(strip.left - RULES["M1.b"] - RULES["M1.c1"] - RULES["Cnt.a"] / 2)
+    contact = finish.gate_contact(cell, gate_x, contact_x)
+    reach = RULES["V1.a"] / 2 + RULES["V1.c"]
+    cap = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    left = snap(min(track - reach, contact.left - RULES["M1.c1"]))
+    right = snap(contact.right + RULES["M1.c1"])
+    cell.pin("Metal1", "A", left, snap(t.gate_contact_y - cap), right, snap(t.gate_contact_y + cap),
+             (track, t.gate_contact_y))
+
+    (left, right), = placed.nmos
+    draw.well_labels(cell, vpw_at=((left + right) / 2, (t.nmos_bottom + t.nmos_top) / 2),
+                     vnw_at=(cell.width / 2, t.height))
+    cell.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1])

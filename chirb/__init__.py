@@ -1,0 +1,1 @@
+"""Chirb, an eight-track standard-cell library for IHP SG13G2 with isolated p-wells."""
