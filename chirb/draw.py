@@ -74,12 +74,14 @@ def rails(cell):
 
 def wells(cell, psd=True):
     """nBuLay, the VSS-edge NWell strip, the upper NWell and the pSD over the PMOS band, all over the full width."""
-    t, width = cell.template, cell.width
-    cell.box("nBuLay", 0, t.nbulay_bottom, width, t.height)
-    cell.box("NWell", 0, t.strip_bottom, width, t.strip_top)
-    cell.box("NWell", 0, t.nwell_edge, width, t.height - t.strip_bottom)
+    t, width, side = cell.template, cell.width, cell.template.side_overhang
+    top = t.height + t.top_overhang
+    cell.box("nBuLay", -side, t.nbulay_bottom, width + side, top)
+    cell.box("NWell", -side, t.strip_bottom, width + side, t.strip_top)
+    cell.box("NWell", -side, t.nwell_edge, width + side, top)
     if psd:
-        cell.box("pSD", 0, t.nwell_edge, width, t.height)
+        # pSD.i holds past the top edge, where a flipped neighbour may have no pSD
+        cell.box("pSD", 0, t.nwell_edge, width, max(t.height, t.pmos_top + RULES["pSD.i"]))
 
 
 def well_labels(cell, vpw_at, vnw_at):

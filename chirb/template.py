@@ -18,7 +18,7 @@ KEYS = [
     ("tracks", "metal1_pitch", float), ("tracks", "metal1_first", int), ("tracks", "metal1_last", int),
     ("tracks", "metal2_pitch", float), ("tracks", "metal2_offset", float), ("tracks", "gate_contact_track", int),
     ("wells", "strip_bottom", float), ("wells", "strip_top", float), ("wells", "nwell_edge", float),
-    ("wells", "nbulay_bottom", float),
+    ("wells", "nbulay_bottom", float), ("wells", "top_overhang", float), ("wells", "side_overhang", float),
     ("bands", "nmos_bottom", float), ("bands", "nmos_top", float),
     ("bands", "pmos_bottom", float), ("bands", "pmos_top", float),
     ("pwell_diffusion", "side_inset", float), ("pwell_diffusion", "max_gap", float),
@@ -28,6 +28,10 @@ KEYS = [
 # Magic grows p-well 0.13 um around diffusion and closes it over 0.84 um
 MAGIC_PWELL_GROW = 0.13
 MAGIC_PWELL_CLOSE = 0.84
+# Magic calls P+ diffusion a pnpMPA where NWell over nBuLay is narrower than this
+MAGIC_SMALL_DNWELL = 2.28
+# the narrowest cell that holds a PMOS, in sites
+NARROWEST_PMOS_SITES = 2
 # a Via1 pad on Metal1 with its end caps along the track, so as tall as the via and its side enclosures
 VIA1_PAD = RULES["V1.a"] + 2 * RULES["V1.c"]
 EPSILON = 1e-6
@@ -125,6 +129,13 @@ def check(t):
           "tracks.gate_contact_track", f"a gate contact at y = {contact} um keeps less than Cnt.e to a band")
     _rule(t.nmos_bottom - t.nbulay_bottom >= RULES["nmosi.b"] - EPSILON, "wells.nbulay_bottom",
           f"{t.nmos_bottom - t.nbulay_bottom:.3f} um below the NMOS band, below nmosi.b ({RULES['nmosi.b']} um)")
+    across = t.height + t.top_overhang - t.nwell_edge
+    _rule(across > MAGIC_SMALL_DNWELL + EPSILON, "wells.top_overhang",
+          f"NWell over nBuLay is {across:.3f} um tall, not over the {MAGIC_SMALL_DNWELL} um below which Magic finds a pnpMPA")
+    across = NARROWEST_PMOS_SITES * t.width + 2 * t.side_overhang
+    _rule(across > MAGIC_SMALL_DNWELL + EPSILON, "wells.side_overhang",
+          f"NWell over nBuLay in a {NARROWEST_PMOS_SITES}-site cell is {across:.3f} um wide, "
+          f"not over the {MAGIC_SMALL_DNWELL} um below which Magic finds a pnpMPA")
     merge = MAGIC_PWELL_CLOSE + 2 * MAGIC_PWELL_GROW
     _rule(0 < t.max_gap <= merge + EPSILON, "pwell_diffusion.max_gap",
           f"{t.max_gap} um is wider than the {merge:.2f} um over which Magic joins p-well")
@@ -132,7 +143,7 @@ def check(t):
           f"{t.side_inset} um is more than half of max_gap, so two abutted cells leave a gap over {t.max_gap} um")
     _rule(0 < t.column_pitch / 2 <= RULES["LU.a"] + EPSILON, "taps.column_pitch",
           f"half of {t.column_pitch} um is beyond LU.a ({RULES['LU.a']} um) from the nearest column")
-    for key in ("strip_bottom", "strip_top", "nwell_edge", "nbulay_bottom", "nmos_bottom", "nmos_top",
+    for key in ("strip_bottom", "strip_top", "nwell_edge", "nbulay_bottom", "top_overhang", "side_overhang", "nmos_bottom", "nmos_top",
                 "pmos_bottom", "pmos_top", "metal1_width"):
         _rule(_multiple(t.values[key], 0.005), key, f"{t.values[key]} um is off the 5 nm grid")
     return t

@@ -10,16 +10,17 @@ SITES = 2
 
 
 def tie(cell, net, bottom, top, track, implant):
-    """A tie's active between bottom and top with a row of contacts, a Metal1 bar and a Via1 onto the strap at track."""
-    t, margin = cell.template, 0.15
-    left, right = margin, cell.width - margin
+    """A tie's active between bottom and top with a contact, a Metal1 bar and a Via1 onto the strap at track."""
+    t = cell.template
+    # the pSD of two abutted ties keeps pSD.b apart, and keeps pSD.d to a neighbour's N+ active
+    margin = RULES["pSD.b"] / 2 + RULES["pSD.c1"]
+    left, right = snap(margin), snap(cell.width - margin)
     cell.box("Activ", left, bottom, right, top)
     if implant:
         grow = RULES["pSD.c1"]
         cell.box("pSD", left - grow, bottom - grow, right + grow, top + grow)
     y = snap((bottom + top) / 2)
-    inset = RULES["Cnt.c"] + RULES["Cnt.a"] / 2
-    xs = [snap(left + inset), snap(right - inset)]
+    xs = [snap(cell.width / 2)]
     for x in xs:
         cell.contact(x, y)
     via_cap = RULES["V1.a"] / 2 + RULES["V1.c1"]

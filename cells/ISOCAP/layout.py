@@ -19,7 +19,7 @@ def build(path, t=None):
     column = cell.width - RULES["nmosi.c"]
     if column < RULES["nmosi.d"]:
         raise ValueError(f"ISOCAP: NWell column of {column:.3f} um is narrower than nmosi.d")
-    cell.box("NWell", 0, t.strip_bottom, column, t.height - t.strip_bottom)
+    cell.box("NWell", -t.side_overhang, t.strip_bottom, column, t.height + t.top_overhang)
     cell.text("NWell.pin", "VNW", column / 2, t.height / 2)
     cell.write(path)
 

@@ -1,0 +1,51 @@
+# Chirb: make builds every view of every built cell; make test runs the tests and the sign-off.
+
+PYTHON312 ?= $(shell command -v python3.12 2>/dev/null || echo /root/.pyenv/versions/3.12.1/bin/python)
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := INV_X1 BIASTAP ISOCAP
+GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+SOURCES := $(wildcard chirb/*.py) spec/template.toml
+
+.PHONY: all venv cells lef extract kpex lib verilog datasheets block compare signoff sweep test pytest clean
+
+all: cells lef
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON312) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/done
+
+build/gds/%.gds: cells/%/layout.py $(SOURCES) $(VENV)/done
+	$(PY) -m chirb.build cells $*
+
+cells: $(GDS)
+
+build/lef/chirb.lef: $(GDS) $(wildcard cells/*/*.cdl cells/*/*.v cells/*/cell.toml)
+	$(PY) -m chirb.build lef $(CELLS)
+
+lef: build/lef/chirb.lef
+	cp build/lef/chirb.lef build/lef/chirb_site.lef lef/
+
+extract: cells
+	signoff extract signoff/chirb.toml
+
+kpex lib verilog datasheets block compare sweep:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+signoff: cells
+	@mkdir -p build/signoff
+	signoff run signoff/chirb.toml | tee build/signoff/run.txt
+	@tail -n 1 build/signoff/run.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make signoff: the sign-off is neither PASS nor OPEN"; exit 1; }
+
+pytest: cells
+	$(PY) -m pytest -q
+
+test: pytest signoff
+	@echo "pending items (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf build
