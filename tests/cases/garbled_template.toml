@@ -1,0 +1,4 @@
+[cell]
+height = 3.36
+[site
+name = "ChirbSite"
