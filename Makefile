@@ -9,7 +9,7 @@ SOURCES := $(wildcard chirb/*.py) spec/template.toml
 
 .PHONY: all venv cells lef extract kpex lib verilog datasheets block compare signoff sweep test pytest clean
 
-all: cells lef
+all: cells build/lef/chirb.lef
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON312) -m venv $(VENV)
@@ -27,6 +27,7 @@ cells: $(GDS)
 build/lef/chirb.lef: $(GDS) $(wildcard cells/*/*.cdl cells/*/*.v cells/*/cell.toml)
 	$(PY) -m chirb.build lef $(CELLS)
 
+# also refreshes the committed abstracts; the sign-off's rebuilt check compares the two
 lef: build/lef/chirb.lef
 	cp build/lef/chirb.lef build/lef/chirb_site.lef lef/
 
@@ -36,10 +37,11 @@ extract: cells
 kpex lib verilog datasheets block compare sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-signoff: cells
+signoff: cells build/lef/chirb.lef
 	@mkdir -p build/signoff
-	signoff run signoff/chirb.toml | tee build/signoff/run.txt
-	@tail -n 1 build/signoff/run.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make signoff: the sign-off is neither PASS nor OPEN"; exit 1; }
+	@start=$$(date +%s); signoff run signoff/chirb.toml | tee build/signoff/run.txt; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s"
+	@tail -n 1 build/signoff/run.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "make signoff: the last line is neither SIGNOFF PASS nor SIGNOFF OPEN"; exit 1; }
 
 pytest: cells
 	$(PY) -m pytest -q
