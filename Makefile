@@ -1,6 +1,6 @@
 # Chirb: make builds every view of every built cell; make test runs the tests and the sign-off.
 
-PYTHON312 ?= $(shell command -v python3.12 2>/dev/null || echo /root/.pyenv/versions/3.12.1/bin/python)
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) python3.12)
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := INV_X1 BIASTAP ISOCAP
