@@ -87,6 +87,15 @@ def _shapes(region, dbu, indent):
     return lines
 
 
+def _layers(by_metal, dbu, indent):
+    lines = []
+    for metal in METALS:
+        if metal in by_metal:
+            lines.append(f"{indent}LAYER {metal} ;")
+            lines += _shapes(by_metal[metal], dbu, indent + "  ")
+    return lines
+
+
 def macro(folder, gds, template):
     """The MACRO text of the cell in folder (cells/NAME), from its GDS."""
     folder = Path(folder)
@@ -121,22 +130,12 @@ def macro(folder, gds, template):
         if port in ("VDD", "VSS"):
             lines.append("    SHAPE ABUTMENT ;")
         if port in nets:
-            lines.append("    PORT")
-            for metal in METALS:
-                if metal in nets[port]:
-                    lines.append(f"      LAYER {metal} ;")
-                    lines += _shapes(nets[port][metal], dbu, "        ")
-            lines.append("    END")
+            lines += ["    PORT", *_layers(nets[port], dbu, "      "), "    END"]
         elif use == "SIGNAL":
             raise LefError(f"{name}: signal port {port} has no labelled metal")
         lines.append(f"  END {port}")
     if None in nets:
-        lines.append("  OBS")
-        for metal in METALS:
-            if metal in nets[None]:
-                lines.append(f"    LAYER {metal} ;")
-                lines += _shapes(nets[None][metal], dbu, "      ")
-        lines.append("  END")
+        lines += ["  OBS", *_layers(nets[None], dbu, "    "), "  END"]
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"
 

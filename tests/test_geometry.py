@@ -1,4 +1,4 @@
-"""The template's geometry in every built cell (findings 1, 2 and 9 of the design review), and the checks' own cases."""
+"""The template's geometry in every built cell (findings 1, 2 and 9 of the design review table), and the checks' own cases."""
 
 import klayout.db as db
 import pytest

@@ -1,0 +1,62 @@
+Design review
+=============
+
+Two sets of findings came from reading the plan of Chirb before design work. This table gives each finding of the first set by number, the fix that the design carries, and the test or run that covers it. "Not yet built" names the covering part that a later part of the library brings. Test names are those of tests/ run by ``make test``.
+
+First findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - #
+     - fix
+     - covered by
+   * - 1
+     - PMOS band ends at 3.09 um, so flipped rows keep their gates apart
+     - ``test_template.py::test_value_just_past_a_rule_fails[pmos_top-3.095]``; the sign-off's abutment check, which lays every pair of row cells in flipped rows (passes for INV_X1 and BIASTAP); the routed block's LVS is not yet built
+   * - 2
+     - one NWell and pSD edge at 1.66 um in every cell, wider devices folded
+     - ``test_geometry.py::test_wells_and_outline`` on every built GDS, with ``test_stray_well_edge_fails`` as its planted cases; the sign-off's abutment check
+   * - 3
+     - 5 by 5 delay tables, 3 by 3 constraint tables, one ngspice thread and one core per worker
+     - not yet built: the characteriser and its timing on two cores
+   * - 4
+     - the bias points move VPW alone, VNW stays at VDD
+     - the locked corners hold VNW at VDD at every bias point; arcs at each bias point are not yet built
+   * - 5
+     - slow-down at VPW = -0.25 V, sweeps clipped to 1.6 V across any device
+     - not yet built: the bias_stress bench and its case just past 1.6 V
+   * - 6
+     - every constraint at a 10 % push-out of CLK to Q
+     - not yet built: DFFR_X1 and its sequential characterisation
+   * - 7
+     - klayout-pex netlists under renamed subcircuits for the bias benches
+     - not yet built: ``make kpex`` and the bias_sweep bench
+   * - 8
+     - the ISOSEG test structure, whose BIASTAP ntap1 is the ring's only contact
+     - not yet built: ISOSEG and its planted fault
+   * - 9
+     - p-well diffusion within 0.55 um of each side and no gap over 1.10 um; fill cells carry an uncontacted P+ strip
+     - ``test_geometry.py::test_pwell_diffusion`` on every built row cell, with ``test_pwell_diffusion_limits`` and ``test_pwell_gap_limit`` as cases just inside and just past each limit; ``test_template.py`` cases for ``max_gap`` and ``side_inset``; FILL1, FILL2 and the routed check are not yet built
+   * - 10
+     - Metal1 rails 0.26 um wide, followpins the same
+     - ``test_template.py::test_value_just_past_a_rule_fails[metal1_width-0.275]``, which holds a Via1 pad on track 1 to M1.b; the routed check is not yet built
+
+Second findings
+---------------
+
+The second set came from reading the plan and the specification, with four cases worked through them. Each case below held for the plan, and none of the parts it concerns is built yet, so each rule is recorded here for that part and each case stands in signoff/pending until the part carries it.
+
+Two VPW domains in one timing view
+   One Liberty file describes one bias for the whole block under the same cell names, so a path that launches in a domain trimmed to +0.3 V and captures in one trimmed to -0.25 V is timed as if both moved together. With 1 ns of insertion delay the 8 % trim range opens about 80 ps of skew that no corner sees, which can turn a hold slack of 30 ps negative. Rule for the two-domain block: its timing netlist takes bias-suffixed cell names with Liberty files to match, assigned per domain, and setup and hold are checked with the domains at opposite bias limits, in both orders.
+
+BIASTAP straps across stacked domains
+   BIASTAP's VPW strap runs the full cell height on Metal2 (x = 0.14 to 0.34 um in the cell), so a BIASTAP in the flipped row above, placed at the same x, touches it at the shared edge. Two domains stacked row over row with columns at the same x therefore share VPW, although their p-well islands are apart. This was read off the BIASTAP layout, not simulated. Rule for the tap script: where two domains meet between rows, one domain's columns shift by at least a BIASTAP width while keeping the column pitch, and a check finds no VPW straps of different domains touching.
+
+Removal of RESET_B
+   In a correct removal Q stays reset, so there is no CLK to Q edge to push out by 10 %, and a bisection on push-out would return the recovery edge with its sign changed. Rule for the sequential characterisation: removal is the earliest release of RESET_B after CLK for which Q and both internal latches stay reset, within a stated glitch limit and margin. Setup, hold and recovery keep the 10 % push-out.
+
+The edge that the bias rows measure
+   VPW moves the NMOS alone, so a chain's two input edges change by different amounts. On a chain of three INV_X1 stages (the netlist of ``signoff extract``, typ, 1.2 V, 25 C, run by ``studies/bias_edges/run.sh``) the rising input edge changed by 12.4 % of nominal from VPW = -0.25 V to +0.3 V and the falling edge by 9.5 %. The case holds in kind: the edges differ, and a bench that measured only the rising edge would report the larger range. In this chain both edges stay above the specification's 8 %, so the size that the case computed (9.3 % against 4.7 %) was not seen. Rule for the bias_sweep bench: its chain is fixed as INV_X1 followed by CLKBUF_X4, it measures both input edges, reports the smaller range, and reports ``monotonic = 1`` only where both edges fall strictly at every VPW step.
