@@ -9,7 +9,7 @@ Metal1 is left to each cell's own script, which gets the column positions back.
 
 import dataclasses
 
-from . import draw
+from . import draw, flexplan
 from .draw import snap
 from .kit import RULES
 
@@ -44,11 +44,9 @@ def _contact_rows(bottom, top):
     return [snap(first + k * pitch) for k in range(count)]
 
 
-def _gap(left, middle, right):
-    """Distance between the centres of two gates with the diffusion column middle between them."""
-    if middle is None:
-        return RULES["Gat.a"] + max(RULES["Gat.b"], RULES["Act.c"])
-    if middle.contacted:
+def _inner(column):
+    """Distance between the centres of two gates with the diffusion column between them."""
+    if column.contacted:
         return RULES["Gat.a"] + 2 * RULES["Cnt.f"] + RULES["Cnt.a"]
     return RULES["Gat.a"] + max(RULES["Gat.b"], RULES["Act.c"])
 
@@ -58,82 +56,99 @@ def _end():
     return RULES["Gat.a"] / 2 + RULES["Cnt.f"] + RULES["Cnt.a"] + RULES["Cnt.c"]
 
 
-def _split(columns):
-    """Gates in order, and for each gap (before, between, after) the diffusion column there or None."""
-    gates, between, pending = [], [], None
-    for column in columns:
-        if column.kind == "gate":
-            between.append(pending)
-            gates.append(column.net)
-            pending = None
-        else:
-            pending = column
-    between.append(pending)
-    return gates, between
+def _segments(name, band, columns):
+    """The band as runs of [sd, gate, sd, ..., sd], split where a break column stands."""
+    segments, current = [], []
+    for column in list(columns) + [flexplan.Column("break", "")]:
+        if column.kind != "break":
+            current.append(column)
+            continue
+        if not current:
+            continue
+        kinds = [one.kind for one in current]
+        if kinds[0] != "sd" or kinds[-1] != "sd" or any(a == b for a, b in zip(kinds, kinds[1:])):
+            raise ValueError(f"{name}: {band} run {[one.net for one in current]} does not alternate diffusion and gates")
+        if not current[0].contacted or not current[-1].contacted:
+            raise ValueError(f"{name}: {band} run ends in uncontacted diffusion")
+        segments.append(current)
+        current = []
+    return segments
 
 
-def place(cell, plan, nets, rail_nets=("vss", "vdd")):
-    """Draw the devices of a flexcell plan into the cell's bands and frame; nets maps flexcell's names to ports."""
+def _distances(segments):
+    """For each pair of consecutive gates, the least distance between their centres."""
+    distances = []
+    for k, segment in enumerate(segments):
+        if k:
+            distances.append(2 * _end() + RULES["Act.b"])
+        distances += [_inner(column) for column in segment[2:-1:2]]
+    return distances
+
+
+def place(cell, plan, nets, rail_nets=("vss", "vdd"), widths=None):
+    """Draw the devices of a flexcell plan into the cell's bands and frame; nets maps flexcell's names to ports.
+
+    A column of kind "break" ends the diffusion there. widths can narrow a band's devices:
+    the NMOS active then starts at the band's bottom and the PMOS active ends at the band's top.
+    """
     t = cell.template
-    bands = {"nmos": plan.nmos, "pmos": plan.pmos}
-    split = {band: _split(columns) for band, columns in bands.items()}
-    if split["nmos"][0] != split["pmos"][0]:
-        raise ValueError(f"{plan.name}: NMOS gates {split['nmos'][0]} and PMOS gates {split['pmos'][0]} are not in one order")
-    gate_nets = split["nmos"][0]
-
-    # gate centres, relative to the first
+    segments = {band: _segments(plan.name, band, getattr(plan, band)) for band in ("nmos", "pmos")}
+    gate_nets = {band: [column.net for run in runs for column in run if column.kind == "gate"] for band, runs in segments.items()}
+    if gate_nets["nmos"] != gate_nets["pmos"] or len(segments["nmos"]) != len(segments["pmos"]):
+        raise ValueError(f"{plan.name}: NMOS gates {gate_nets['nmos']} and PMOS gates {gate_nets['pmos']} are not in one order")
+    steps = [max(pair) for pair in zip(*(_distances(runs) for runs in segments.values()))]
     xs = [0.0]
-    for k in range(1, len(gate_nets)):
-        xs.append(xs[-1] + max(_gap(None, split[band][1][k], None) for band in bands))
-    ends = {}
-    for band, (_, between) in split.items():
-        left = xs[0] - (_end() if between[0] else RULES["Gat.a"] / 2)
-        right = xs[-1] + (_end() if between[-1] else RULES["Gat.a"] / 2)
-        if not between[0] or not between[-1]:
-            raise ValueError(f"{plan.name}: {band} band does not end in diffusion")
-        ends[band] = (left, right)
-    low = min(left for left, _ in ends.values())
-    high = max(right for _, right in ends.values())
+    for step in steps:
+        xs.append(xs[-1] + step)
+    low, high = xs[0] - _end(), xs[-1] + _end()
     width = draw.sites(high - low + 2 * PMOS_MARGIN, t)
     shift = snap((width - (high - low)) / 2 - low)
-    cell.width = width
     xs = [snap(x + shift) for x in xs]
+    cell.width = width
     draw.row_frame(cell)
 
-    rows = {"nmos": _contact_rows(t.nmos_bottom, t.nmos_top), "pmos": _contact_rows(t.pmos_bottom, t.pmos_top)}
-    limits = {"nmos": (t.nmos_bottom, t.nmos_top), "pmos": (t.pmos_bottom, t.pmos_top)}
-    placed = draw_placed = Placed(width, list(zip(xs, [nets[n] for n in gate_nets])), [], [], {}, rows["nmos"], rows["pmos"])
+    widths = widths or {}
+    limits = {"nmos": (t.nmos_bottom, snap(t.nmos_bottom + widths.get("nmos", t.nmos_top - t.nmos_bottom))),
+              "pmos": (snap(t.pmos_top - widths.get("pmos", t.pmos_top - t.pmos_bottom)), t.pmos_top)}
+    for band, (bottom, top) in limits.items():
+        if bottom < getattr(t, f"{band}_bottom") - 1e-9 or top > getattr(t, f"{band}_top") + 1e-9 or top - bottom < RULES["Act.a"]:
+            raise ValueError(f"{plan.name}: {band} width {top - bottom:.3f} um does not fit the band")
+    rows = {band: _contact_rows(*limits[band]) for band in limits}
+    placed = Placed(width, list(zip(xs, [nets[n] for n in gate_nets["nmos"]])), [], [], {}, rows["nmos"], rows["pmos"])
     half_gate = RULES["Gat.a"] / 2
-    for band, (_, between) in split.items():
+    for band, runs in segments.items():
         bottom, top = limits[band]
-        left, right = snap(ends[band][0] + shift), snap(ends[band][1] + shift)
         margin = PMOS_MARGIN if band == "pmos" else NMOS_MARGIN
-        if left < margin - 1e-9 or width - right < margin - 1e-9:
-            raise ValueError(f"{plan.name}: {band} active lies closer than {margin} um to a side")
-        cell.box("Activ", left, bottom, right, top)
-        getattr(placed, band).append((left, right))
-        # contact columns
-        for k, column in enumerate(between):
-            if column is None or not column.contacted:
-                continue
-            if k == 0:
-                x = left + RULES["Cnt.c"] + RULES["Cnt.a"] / 2
-            elif k == len(xs):
-                x = right - RULES["Cnt.c"] - RULES["Cnt.a"] / 2
-            else:
-                x = (xs[k - 1] + xs[k]) / 2
-            x = snap(x)
-            net = nets[column.net]
-            for y in rows[band]:
-                cell.contact(x, y)
-                placed.contacts.setdefault(net, []).append((x, y))
-            if column.net in rail_nets:
-                _strap(cell, x, rows[band], band)
+        gate = 0
+        for run in runs:
+            first, last = gate, gate + len(run) // 2 - 1
+            left, right = snap(xs[first] - _end()), snap(xs[last] + _end())
+            if left < margin - 1e-9 or width - right < margin - 1e-9:
+                raise ValueError(f"{plan.name}: {band} active lies closer than {margin} um to a side")
+            cell.box("Activ", left, bottom, right, top)
+            getattr(placed, band).append((left, right))
+            for k, column in enumerate(run[0::2]):
+                if not column.contacted:
+                    continue
+                if k == 0:
+                    x = left + RULES["Cnt.c"] + RULES["Cnt.a"] / 2
+                elif k == len(run) // 2:
+                    x = right - RULES["Cnt.c"] - RULES["Cnt.a"] / 2
+                else:
+                    x = (xs[first + k - 1] + xs[first + k]) / 2
+                x = snap(x)
+                net = nets[column.net]
+                for y in rows[band]:
+                    cell.contact(x, y)
+                    placed.contacts.setdefault(net, []).append((x, y))
+                if column.net in rail_nets:
+                    _strap(cell, x, rows[band], band)
+            gate = last + 1
     # gate columns over both bands
     for x, _ in placed.gates:
-        cell.box("GatPoly", snap(x - half_gate), snap(t.nmos_bottom - RULES["Gat.c"]),
-                 snap(x + half_gate), snap(t.pmos_top + RULES["Gat.c"]))
-    return draw_placed
+        cell.box("GatPoly", snap(x - half_gate), snap(limits["nmos"][0] - RULES["Gat.c"]),
+                 snap(x + half_gate), snap(limits["pmos"][1] + RULES["Gat.c"]))
+    return placed
 
 
 def _strap(cell, x, rows, band):

@@ -11,9 +11,15 @@ import functools
 from .template import Template
 
 
+# The lines along which the columns are read, relative to the template's bands. They
+# cross every device that flexcell draws and miss its taps, which lie along the rails.
+NMOS_PROBE = 0.05
+PMOS_PROBE = 0.5
+
+
 @dataclasses.dataclass(frozen=True)
 class Column:
-    kind: str   # "sd" for source or drain, "gate" for a gate
+    kind: str   # "sd" for source or drain, "gate" for a gate, "break" where the diffusion ends
     net: str
     contacted: bool = True
 
@@ -114,6 +120,6 @@ def plan(template: Template, generator: str, **options):
             kinds.setdefault(net, set()).add(model)
     outside = {net.name for net in circuit.nets if net.external}
     contacts = {net for net, models in kinds.items() if net in outside or net in gated or len(models) > 1}
-    nmos = _band(cell.layout, (template.nmos_bottom + template.nmos_top) / 2, contacts)
-    pmos = _band(cell.layout, (template.pmos_bottom + template.pmos_top) / 2, contacts)
+    nmos = _band(cell.layout, template.nmos_bottom + NMOS_PROBE, contacts)
+    pmos = _band(cell.layout, template.pmos_top - PMOS_PROBE, contacts)
     return Plan(cell.name, nmos, pmos, tuple(devices))
