@@ -9,7 +9,7 @@ from . import lef, template
 
 ROOT = Path(__file__).resolve().parent.parent
 # cells in the order the library lists them
-CELLS = ["INV_X1", "BIASTAP", "ISOCAP"]
+CELLS = ["INV_X1", "NAND2_X1", "CLKBUF_X4", "BIASTAP", "ISOCAP"]
 
 
 def layout_module(name):
