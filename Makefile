@@ -7,9 +7,12 @@ CELLS := INV_X1 NAND2_X1 CLKBUF_X4 BIASTAP ISOCAP
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 SOURCES := $(wildcard chirb/*.py) spec/template.toml
 
+CORNERS := $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/chirb.limits.toml", "rb"))["corner"]))')
+CHARACTERISER := chirb/characterise.py chirb/liberty.py spec/characterisation.toml signoff/chirb.limits.toml
+
 .PHONY: all venv cells lef extract kpex lib verilog datasheets block compare signoff sweep test pytest clean
 
-all: cells build/lef/chirb.lef
+all: cells build/lef/chirb.lef build/lib/done build/verilog/chirb.v
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON312) -m venv $(VENV)
@@ -31,13 +34,31 @@ build/lef/chirb.lef: $(GDS) $(wildcard cells/*/*.cdl cells/*/*.v cells/*/cell.to
 lef: build/lef/chirb.lef
 	cp build/lef/chirb.lef build/lef/chirb_site.lef lef/
 
-extract: cells
+build/extracted/done: $(GDS) $(wildcard cells/*/*.cdl)
 	signoff extract signoff/chirb.toml
+	touch $@
 
-kpex lib verilog datasheets block compare sweep:
+extract: build/extracted/done
+
+build/lib/done: build/extracted/done $(CHARACTERISER) $(wildcard cells/*/cell.toml) lef/chirb.lef
+	$(PY) -m chirb.characterise
+	touch $@
+
+# also refreshes the committed Liberty; the sign-off's rebuilt check compares the two
+lib: build/lib/done
+	cp $(foreach corner,$(CORNERS),build/lib/chirb_$(corner).lib) lib/
+
+# from the committed typical nominal Liberty
+build/verilog/chirb.v: lib/chirb_typ_1p20V_25C_nominal.lib $(wildcard cells/*/*.v) chirb/verilog.py
+	$(PY) -m chirb.verilog
+
+verilog: build/verilog/chirb.v
+	cp build/verilog/chirb.v verilog/
+
+kpex datasheets block compare sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-signoff: cells build/lef/chirb.lef
+signoff: cells build/lef/chirb.lef build/lib/done build/verilog/chirb.v
 	@mkdir -p build/signoff
 	@start=$$(date +%s); signoff run signoff/chirb.toml | tee build/signoff/run.txt; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"

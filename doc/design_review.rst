@@ -21,16 +21,16 @@ First findings
      - ``test_geometry.py::test_wells_and_outline`` on every built GDS, with ``test_stray_well_edge_fails`` as its planted cases; the sign-off's abutment check
    * - 3
      - 5 by 5 delay tables, 3 by 3 constraint tables, one ngspice thread and one core per worker
-     - not yet built: the characteriser and its timing on two cores
+     - ``test_characterise.py::test_deck_holds_every_load_on_one_thread`` holds each deck to one copy of the cell per load and one ngspice thread; the time of one corner and bias point on two cores is given in the README's build section; the constraint tables come with DFFR_X1
    * - 4
      - the bias points move VPW alone, VNW stays at VDD
-     - the locked corners hold VNW at VDD at every bias point; arcs at each bias point are not yet built
+     - the locked corners hold VNW at VDD at every bias point, and the sign-off's arcs check simulates each of the six Liberty files at its own bias; ``test_liberty.py::test_delay_falls_from_slowdown_to_speedup`` holds every table point of the three logic cells in the order slow-down, nominal, speed-up
    * - 5
      - slow-down at VPW = -0.25 V, sweeps clipped to 1.6 V across any device
      - not yet built: the bias_stress bench and its case just past 1.6 V
    * - 6
      - every constraint at a 10 % push-out of CLK to Q
-     - not yet built: DFFR_X1 and its sequential characterisation
+     - the delay measurement that the push-out is judged by is held to the hand calculation by ``test_characterise.py::test_rc_delay_and_slew_against_hand_calculation`` (0.69 RC and ln 4 RC, with unequal rise and fall resistances so that a swapped edge fails); the constraint search and its test at the stated setup come with DFFR_X1
    * - 7
      - klayout-pex netlists under renamed subcircuits for the bias benches
      - not yet built: ``make kpex`` and the bias_sweep bench

@@ -13,8 +13,6 @@ from chirb.draw import snap
 from chirb.kit import RULES
 
 NETS = {"i": "A", "_i_n": "n1", "q": "Y", "vss": "VSS", "vdd": "VDD"}
-# output PMOS width per finger; the band's full 1.12 um would make the rising edge the faster
-OUTPUT_PMOS = None
 BREAK = flexplan.Column("break", "")
 
 

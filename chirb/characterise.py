@@ -1,0 +1,405 @@
+"""Liberty for Chirb's logic cells from ngspice runs on the netlists that signoff extract writes.
+
+python -m chirb.characterise [--corner NAME ...] [--cells CELL ...] [--workers N]
+"""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import lef, liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+SETTINGS = ROOT / "spec" / "characterisation.toml"
+LIMITS = ROOT / "signoff" / "chirb.limits.toml"
+MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+LOGIC_CELLS = ["INV_X1", "NAND2_X1", "CLKBUF_X4"]
+PHYSICAL_CELLS = ["BIASTAP", "ISOCAP"]
+SUPPLIES = ("VDD", "VNW", "VPW")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# an output counts as settled within this share of the supply of its rail
+SETTLED = 0.002
+# how many times a deck is run, its hold doubled each time, before an unsettled output stops the build
+STRETCHES = 4
+
+
+class CharacteriseError(RuntimeError):
+    """A run failed or printed what could not be read; the message names its folder."""
+
+
+class Unfinished(CharacteriseError):
+    """A measurement ran past the end of its window: the output had not got there in time."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    vpw: float
+    vnw: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    function: str
+    drive: float
+    area: float
+    netlist: Path
+
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    sense: str        # positive_unate or negative_unate
+    sides: tuple      # each a tuple of (pin, level) for the other inputs
+
+
+def settings(path=SETTINGS):
+    table = tomllib.loads(Path(path).read_text())
+    values = {**table["thresholds"], **table["tables"], **table["simulation"]}
+    slews, loads = values["slews_ns"], values["loads_pf"]
+    if len(slews) != 5 or len(loads) != 5 or slews != sorted(slews) or loads != sorted(loads):
+        raise CharacteriseError(f"{path}: slews and loads must be five rising values each")
+    return values
+
+
+def corners(path=LIMITS):
+    found = []
+    for entry in tomllib.loads(Path(path).read_text()).get("corner", []):
+        params = entry.get("params", {})
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            float(params["vpw"]), float(params["vnw"])))
+    if not found:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    return found
+
+
+def load_cell(name, netlists):
+    folder = ROOT / "cells" / name
+    options = tomllib.loads((folder / "cell.toml").read_text())
+    directions = lef.directions_of(folder / f"{name}.v", name)
+    ports = tuple(lef.ports_of(folder / f"{name}.cdl", name))
+    box = lef_size(name)
+    return Cell(name, ports, tuple(p for p in ports if directions.get(p) == "INPUT"),
+                tuple(p for p in ports if directions.get(p) == "OUTPUT"), options["function"],
+                float(options.get("drive", 1)), round(box[0] * box[1], 6), Path(netlists) / f"{name}.spice")
+
+
+def lef_size(name, path=ROOT / "lef" / "chirb.lef"):
+    text = Path(path).read_text()
+    found = re.search(rf"MACRO {re.escape(name)}\n(?:.*\n)*?\s*SIZE ({NUMBER}) BY ({NUMBER}) ;", text)
+    if not found:
+        raise CharacteriseError(f"{path}: no SIZE for {name}")
+    return float(found[1]), float(found[2])
+
+
+def evaluate(function, levels):
+    """A Liberty function (! & | ^ and parentheses) at the given levels of its pins."""
+    text = function
+    for pin in sorted(levels, key=len, reverse=True):
+        text = re.sub(rf"\b{re.escape(pin)}\b", str(int(levels[pin])), text)
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    if re.sub(r"\b(not|and|or)\b|!=|[01()\s]", "", text):
+        raise CharacteriseError(f"function {function!r} names a pin that is not an input")
+    return bool(eval(text, {"__builtins__": {}}))
+
+
+def arcs(cell):
+    """Each input's arc to the output, with every side state of the other inputs that lets it through."""
+    if len(cell.outputs) != 1:
+        raise CharacteriseError(f"{cell.name}: only cells with one output are characterised")
+    found = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        sides, senses = [], set()
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, values))
+            low, high = evaluate(cell.function, side | {pin: 0}), evaluate(cell.function, side | {pin: 1})
+            if low != high:
+                sides.append(tuple(side.items()))
+                senses.add("positive_unate" if high else "negative_unate")
+        if not senses:
+            continue
+        if len(senses) != 1:
+            raise CharacteriseError(f"{cell.name}: {pin} is not unate in {cell.function}")
+        found.append(Arc(pin, cell.outputs[0], senses.pop(), tuple(sides)))
+    return found
+
+
+def header(corner):
+    return (f".lib cornerMOSlv.lib {MODELS[corner.process]}\n.temp {corner.temp:g}\n"
+            ".options savecurrents=0\n")
+
+
+def _supplies(corner, suffix):
+    levels = {"VDD": corner.vdd, "VNW": corner.vnw, "VPW": corner.vpw}
+    return "".join(f"v{name.lower()}_{suffix} {name.lower()}_{suffix} 0 {value:g}\n" for name, value in levels.items())
+
+
+def _instance(cell, name, nets):
+    return f"x{name} " + " ".join(nets[port] for port in cell.ports) + f" {cell.name}\n"
+
+
+def timing_deck(cell, corner, arc, side, slew, loads, config, stretch=1):
+    """One input ramp up then down, driving a copy of the cell per load; measure names end in _K for copy K.
+
+    Each level is held stretch times the settings' hold, and settled_K tells how near the
+    output came to its rail just before each input edge and at the end.
+    """
+    vdd, ramp = corner.vdd, slew / (config["slew_high"] - config["slew_low"])
+    hold = stretch * (config["hold_ns"] + config["hold_ns_per_pf"] * max(loads) / cell.drive) + ramp
+    start, back = hold, 2 * hold + ramp
+    stop = back + ramp + hold
+    lines = [f"* {cell.name} {arc.pin} to {arc.output}, slew {slew:g} ns, corner {corner.name}\n", header(corner),
+             f".include {cell.netlist}\n",
+             f"vin in 0 pwl(0 0 {start:g}n 0 {start + ramp:g}n {vdd:g} {back:g}n {vdd:g} {back + ramp:g}n 0)\n"]
+    for pin, level in side:
+        lines.append(f"v{pin.lower()} side_{pin} 0 {vdd * level:g}\n")
+    levels = {"delay": config["delay"] * vdd, "low": config["slew_low"] * vdd, "high": config["slew_high"] * vdd}
+    measures, names = [], []
+    # each edge's window opens a quarter hold before the edge, so that the whole edge is in it
+    lead = hold / 4
+    rising_out = arc.sense == "positive_unate"
+    for k, load in enumerate(loads):
+        nets = {"VDD": f"vdd_{k}", "VSS": "0", "VNW": f"vnw_{k}", "VPW": f"vpw_{k}", arc.output: f"y_{k}", arc.pin: f"in_{k}"}
+        nets |= {pin: f"side_{pin}" for pin, _ in side}
+        lines += [_supplies(corner, k), f"vi_{k} in in_{k} 0\n", _instance(cell, k, nets), f"cl_{k} y_{k} 0 {load:g}p\n"]
+        for n, at in enumerate((back, stop)):
+            measures.append(f"meas tran settled_{n}_{k} find v(y_{k}) at={at - lead / 10:g}n")
+            names.append(f"settled_{n}_{k}")
+        for edge, (at, until) in enumerate(((start, back), (back, stop))):
+            into = "rise" if edge == 0 else "fall"
+            out = "rise" if rising_out == (edge == 0) else "fall"
+            first, last = (levels["low"], levels["high"]) if out == "rise" else (levels["high"], levels["low"])
+            tag = f"{into}_{k}"
+            measures += [
+                f"meas tran delay_{tag} trig v(in) val={levels['delay']:g} {into}=1 td={at:g}n targ v(y_{k}) val={levels['delay']:g} {out}=1 td={at:g}n",
+                f"meas tran slew_{tag} trig v(y_{k}) val={first:g} {out}=1 td={at:g}n targ v(y_{k}) val={last:g} {out}=1 td={at:g}n",
+                f"meas tran charge_{tag} integ i(vi_{k}) from={at - lead:g}n to={until - lead * (edge == 0):g}n",
+            ]
+            names += [f"delay_{tag}", f"slew_{tag}", f"charge_{tag}"]
+            for supply in SUPPLIES:
+                source = f"v{supply.lower()}_{k}"
+                measures += [f"meas tran q_{supply}_{tag} integ i({source}) from={at - lead:g}n to={until - lead * (edge == 0):g}n",
+                             f"meas tran i_{supply}_{tag} avg i({source}) from={at - hold / 2:g}n to={at:g}n"]
+                names += [f"q_{supply}_{tag}", f"i_{supply}_{tag}"]
+    lines.append(".control\nset num_threads=1\n")
+    lines.append(f"tran {config['step_ns']:g}n {stop:g}n\n")
+    lines += [line + "\n" for line in measures]
+    lines.append(".endc\n.end\n")
+    windows = {"rise": back - start, "fall": stop - back + lead}
+    return "".join(lines), names, windows
+
+
+def leakage_deck(cell, corner):
+    """Every input vector as its own copy with its own supplies, at the operating point."""
+    lines = [f"* {cell.name} leakage, corner {corner.name}\n", header(corner), f".include {cell.netlist}\n"]
+    names, vectors = [], list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    for k, vector in enumerate(vectors):
+        nets = {"VDD": f"vdd_{k}", "VSS": "0", "VNW": f"vnw_{k}", "VPW": f"vpw_{k}"}
+        nets |= {pin: f"in{k}_{pin}" for pin in cell.inputs} | {pin: f"out{k}_{pin}" for pin in cell.outputs}
+        lines.append(_supplies(corner, k))
+        lines += [f"vin{k}_{pin.lower()} in{k}_{pin} 0 {corner.vdd * level:g}\n" for pin, level in zip(cell.inputs, vector)]
+        lines.append(_instance(cell, k, nets))
+        names += [f"i_{supply}_{k}" for supply in SUPPLIES]
+    lines.append(".control\nset num_threads=1\nop\n")
+    lines += [f"let i_{supply}_{k} = i(v{supply.lower()}_{k})\nprint i_{supply}_{k}\n"
+              for k in range(len(vectors)) for supply in SUPPLIES]
+    lines.append(".endc\n.end\n")
+    return "".join(lines), names, vectors
+
+
+def read_values(text, names, folder):
+    """name = number for every name, from ngspice's output; anything missing or unreadable is an error."""
+    if re.search(r"(?im)^\s*(error|fatal)\b|could not find|no such file|simulation interrupted", text):
+        line = re.search(r"(?im)^.*(error|fatal|could not find|no such file|interrupted).*$", text)[0]
+        kind = Unfinished if re.search(r"(?i)measure.*out of interval", line) else CharacteriseError
+        raise kind(f"ngspice failed in {folder}: {line.strip()[:200]}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not found:
+            raise CharacteriseError(f"{folder}: no value of {name} in the ngspice output")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise CharacteriseError(f"{folder}: {name} = {found[-1]} is not a number") from None
+    return values
+
+
+def simulate(folder, deck, names):
+    """Run one deck in its own folder with one ngspice thread; return its measured values."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    text = run.stdout + run.stderr
+    (folder / "ngspice.out").write_text(text)
+    if run.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {run.returncode} in {folder}")
+    return read_values(text, names, folder)
+
+
+def supply_energy(values, corner, tag, window):
+    """Energy drawn from the supplies over the window, less what the standing current would have drawn, in J."""
+    levels = {"VDD": corner.vdd, "VNW": corner.vnw, "VPW": corner.vpw}
+    total = 0.0
+    for supply, volts in levels.items():
+        charge = -values[f"q_{supply}_{tag}"]
+        standing = -values[f"i_{supply}_{tag}"] * window * 1e-9
+        total += volts * (charge - standing)
+    return total
+
+
+@dataclasses.dataclass
+class Tables:
+    """One arc's tables, [slew][load], in ns and pJ, and the pin capacitances in pF."""
+    delay: dict
+    slew: dict
+    energy: dict
+    capacitance: dict
+
+
+def settled(values, corner, arc, count):
+    """Whether every copy's output reached its rail before the second edge and at the end."""
+    rising_first = arc.sense == "positive_unate"
+    for k in range(count):
+        for n, high in enumerate((rising_first, not rising_first)):
+            level = values[f"settled_{n}_{k}"]
+            if abs(level - (corner.vdd if high else 0.0)) > SETTLED * corner.vdd:
+                return False
+    return True
+
+
+def timing_run(cell, corner, arc, side, slew, loads, config, folder):
+    """Run the deck, holding each level twice as long each time an output has not settled."""
+    last = "an output was still moving"
+    for attempt in range(STRETCHES):
+        deck, names, windows = timing_deck(cell, corner, arc, side, slew, loads, config, 2 ** attempt)
+        try:
+            values = simulate(folder, deck, names)
+        except Unfinished as error:
+            last = str(error)
+            continue
+        if settled(values, corner, arc, len(loads)):
+            return values, windows
+    raise CharacteriseError(f"{folder}: an output had not settled to within {SETTLED:.1%} of its rail "
+                            f"in {STRETCHES} runs with the hold doubled each time ({last})")
+
+
+def characterise_arc(cell, corner, arc, config, out, pool):
+    slews, loads = config["slews_ns"], [load * cell.drive for load in config["loads_pf"]]
+    jobs = {}
+    for s, slew in enumerate(slews):
+        for n, side in enumerate(arc.sides):
+            folder = out / f"{cell.name}_{arc.pin}_side{n}_slew{s}"
+            jobs[s, n] = (pool.submit(timing_run, cell, corner, arc, side, slew, loads, config, folder), folder)
+    empty = lambda: {edge: [[0.0] * len(loads) for _ in slews] for edge in ("rise", "fall")}
+    tables = Tables(empty(), empty(), empty(), {})
+    rising_out = arc.sense == "positive_unate"
+    charges = {"rise": [], "fall": []}
+    for (s, n), (future, folder) in jobs.items():
+        values, windows = future.result()
+        for k, load in enumerate(loads):
+            for into in ("rise", "fall"):
+                out_edge = "rise" if rising_out == (into == "rise") else "fall"
+                tag = f"{into}_{k}"
+                delay, slew = values[f"delay_{tag}"] * 1e9, values[f"slew_{tag}"] * 1e9
+                if not (delay > 0 and slew > 0):
+                    raise CharacteriseError(f"{folder}: {arc.pin} {into} at load {load:g} pF gave delay {delay:g} ns, slew {slew:g} ns")
+                energy = supply_energy(values, corner, tag, windows[into])
+                if out_edge == "rise":
+                    energy -= load * 1e-12 * corner.vdd ** 2
+                # the slowest side state stands in the tables
+                if n == 0 or delay > tables.delay[out_edge][s][k]:
+                    tables.delay[out_edge][s][k] = delay
+                tables.slew[out_edge][s][k] = max(tables.slew[out_edge][s][k], slew)
+                tables.energy[out_edge][s][k] = max(tables.energy[out_edge][s][k], energy * 1e12) if n else energy * 1e12
+                if s == 0 and k == 0:
+                    charges[into].append(abs(values[f"charge_{tag}"]) / corner.vdd * 1e12)
+    tables.capacitance = {edge: max(found) for edge, found in charges.items()}
+    return tables
+
+
+def characterise_leakage(cell, corner, out, pool):
+    deck, names, vectors = leakage_deck(cell, corner)
+    folder = out / f"{cell.name}_leakage"
+    values = pool.submit(simulate, folder, deck, names).result()
+    levels = {"VDD": corner.vdd, "VNW": corner.vnw, "VPW": corner.vpw}
+    states = []
+    for k, vector in enumerate(vectors):
+        watts = sum(volts * -values[f"i_{supply}_{k}"] for supply, volts in levels.items())
+        states.append((dict(zip(cell.inputs, vector)), watts))
+    return states
+
+
+def characterise(corner, names, netlists, out, workers, config):
+    out = Path(out)
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        for name in names:
+            cell = load_cell(name, netlists)
+            if not cell.netlist.is_file():
+                raise CharacteriseError(f"{cell.netlist}: no extracted netlist; run make extract")
+            results[name] = (cell, {arc: characterise_arc(cell, corner, arc, config, out / corner.name, pool) for arc in arcs(cell)},
+                             characterise_leakage(cell, corner, out / corner.name, pool))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m chirb.characterise")
+    parser.add_argument("--corner", action="append", help="corner names (default: all of the locked limits)")
+    parser.add_argument("--cells", nargs="*", default=LOGIC_CELLS)
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--runs", default=str(ROOT / "build" / "lib" / "runs"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    config = settings()
+    chosen = [corner for corner in corners() if not args.corner or corner.name in args.corner]
+    if args.corner and len(chosen) != len(args.corner):
+        print(f"chirb.characterise: unknown corner among {args.corner}", file=sys.stderr)
+        return 1
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    for corner in chosen:
+        began = time.time()
+        try:
+            results = characterise(corner, args.cells, args.netlists, args.runs, args.workers, config)
+        except (CharacteriseError, lef.LefError) as error:
+            print(f"chirb.characterise: {error}", file=sys.stderr)
+            return 1
+        physical = [load_cell_physical(name) for name in PHYSICAL_CELLS]
+        path = Path(args.out) / f"chirb_{corner.name}.lib"
+        path.write_text(liberty.library(corner, config, results, physical))
+        print(f"wrote {path} in {time.time() - began:.0f} s on {args.workers} workers")
+    return 0
+
+
+def load_cell_physical(name):
+    ports = tuple(lef.ports_of(ROOT / "cells" / name / f"{name}.cdl", name))
+    width, height = lef_size(name)
+    return name, ports, round(width * height, 6)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

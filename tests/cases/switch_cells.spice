@@ -1,0 +1,36 @@
+* Ideal cells for the characteriser's tests: switches to the rails through resistors
+
+.model chirb_switch sw vt=0.6 vh=0.001 ron=1m roff=1e15
+
+* Y follows A: up through 10 k, down through 5 k; 5 fF on A
+.subckt RCBUF A Y VDD VSS VNW VPW
+sup vdd up a vss chirb_switch
+rup up y 10k
+sdown y down vdd a chirb_switch
+rdown down vss 5k
+cin a vss 5f
+.ends
+
+* Y follows A, but rises through 10 k with B high and through 20 k with B low
+.subckt SIDEBUF A B Y VDD VSS VNW VPW
+sfast vdd n1 a vss chirb_switch
+sfastb n1 n2 b vss chirb_switch
+rfast n2 y 10k
+sslow vdd n3 a vss chirb_switch
+sslowb n3 n4 vdd b chirb_switch
+rslow n4 y 20k
+sdown y down vdd a chirb_switch
+rdown down vss 5k
+.ends
+
+* the same with the two resistors exchanged, so that B low is the faster state
+.subckt SIDEBUF2 A B Y VDD VSS VNW VPW
+sfast vdd n1 a vss chirb_switch
+sfastb n1 n2 b vss chirb_switch
+rfast n2 y 20k
+sslow vdd n3 a vss chirb_switch
+sslowb n3 n4 vdd b chirb_switch
+rslow n4 y 10k
+sdown y down vdd a chirb_switch
+rdown down vss 5k
+.ends

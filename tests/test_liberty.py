@@ -1,0 +1,55 @@
+"""The committed Liberty: bias points in the order the trim needs, and the Verilog's specify delays."""
+
+import re
+
+import pytest
+
+from chirb import liberty
+
+from conftest import ROOT
+
+BIAS_ORDER = ["slowdown", "nominal", "speedup"]
+BASES = ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+
+def library(corner):
+    return liberty.read(ROOT / "lib" / f"chirb_{corner}.lib")
+
+
+def out_of_order(base, name, pin, kind):
+    """Table points (slew index, load index, slow-down, nominal, speed-up) where the delay does not fall with the bias."""
+    tables = [liberty.timing_table(library(f"{base}_{bias}"), name, "Y", pin, kind)[2] for bias in BIAS_ORDER]
+    points = [(s, k, *(table[s][k] for table in tables)) for s in range(5) for k in range(5)]
+    return [point for point in points if not point[2] > point[3] > point[4]]
+
+
+@pytest.mark.parametrize("base", BASES)
+def test_clock_buffer_delay_falls_from_slowdown_to_speedup(base):
+    for kind in ("cell_rise", "cell_fall"):
+        assert out_of_order(base, "CLKBUF_X4", "A", kind) == [], kind
+
+
+# VPW moves the NMOS alone, so the edge that a single stage's NMOS pulls is held to the order;
+# its PMOS edge moves by a fraction of a per cent either way
+@pytest.mark.parametrize("base", BASES)
+@pytest.mark.parametrize("name, pin", [("INV_X1", "A"), ("NAND2_X1", "A1"), ("NAND2_X1", "A2")])
+def test_nmos_edge_falls_from_slowdown_to_speedup(base, name, pin):
+    assert out_of_order(base, name, pin, "cell_fall") == []
+
+
+def test_order_check_finds_a_swapped_file(monkeypatch):
+    real = library
+    swapped = {"typ_1p20V_25C_nominal": "typ_1p20V_25C_speedup", "typ_1p20V_25C_speedup": "typ_1p20V_25C_nominal"}
+    monkeypatch.setitem(globals(), "library", lambda corner: real(swapped.get(corner, corner)))
+    assert len(out_of_order("typ_1p20V_25C", "INV_X1", "A", "cell_fall")) == 25
+
+
+def test_specify_delays_come_from_the_typical_nominal_tables():
+    text = (ROOT / "verilog" / "chirb.v").read_text()
+    nominal = library("typ_1p20V_25C_nominal")
+    for name, pins in {"INV_X1": ["A"], "NAND2_X1": ["A1", "A2"], "CLKBUF_X4": ["A"]}.items():
+        module = re.search(rf"module {name} .*?endmodule", text, re.S)[0]
+        for pin in pins:
+            rise, fall = map(float, re.search(rf"\({pin} => Y\) = \(([^,]+), ([^)]+)\);", module).groups())
+            for kind, stated in (("cell_rise", rise), ("cell_fall", fall)):
+                assert stated == pytest.approx(liberty.timing_table(nominal, name, "Y", pin, kind)[2][2][2], abs=1e-4)
