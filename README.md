@@ -47,7 +47,7 @@ Every generator, the LEF writer and the tests read spec/template.toml, and the l
 
 ## Characterisation
 
-`make lib` runs the project's characteriser (chirb/characterise.py) on the netlists that `signoff extract` writes, with the kit's models. Every input edge is a straight ramp, delays are taken at 50 % and slews from 20 % to 80 %, as in the kit library. Each table has five input slews (0.02 to 1.5 ns) by five loads (0.001 to 0.2 pF for a drive of 1, scaled by the cell's drive). One deck is run for each input slew and side state, with a copy of the cell for each load, and each copy has its own supplies so that its energy is measured apart. Every run has its own folder under build/lib/runs and one ngspice thread, and a pool runs one worker per core. A run that fails, or whose output lacks a measurement, stops the build with the run's folder in the message.
+`make lib` runs the project's characteriser (chirb/characterise.py) on the netlists that `signoff extract` writes, with the kit's models. Every input edge is a straight ramp, delays are taken at 50 % and slews from 20 % to 80 %, as in the kit library. Each table has five input slews (0.02 to 1.5 ns) by five loads (0.001 to 0.2 pF for a drive of 1, scaled by the cell's drive). One deck is run for each input slew and side state, with a copy of the cell for each load, and each copy has its own supplies so that its energy is measured apart. Every run has its own folder under build/lib/runs and one ngspice thread, and a pool runs one worker per core. Each input level is held long enough for the heaviest load to settle. A deck whose outputs have not come within 0.2 % of the supply of their rail before the next edge and at the end, or whose measurement runs past the end, is run again with the hold doubled, up to four runs. A run that fails, or whose output lacks a measurement, stops the build with the run's folder in the message, so no table is left with a value that was not measured.
 
 | Liberty figure | how it is measured |
 |---|---|
@@ -72,5 +72,8 @@ Each Liberty file has VDD, VSS, VNW and VPW as pg_pins (VNW of type nwell, VPW o
 
 | run | cores | wall time |
 |---|---|---|
-| `signoff run signoff/chirb.toml` on INV_X1, BIASTAP and ISOCAP, with the planted LEF fault, in `make test` | 8 | 14 s |
-| `.ci/run` on a clean clone, including the Python environment | 8 | 88 s |
+| `python -m chirb.characterise --corner typ_1p20V_25C_nominal --workers 2` under `taskset -c 0,1`, nothing else running | 2 | 72 s |
+| `python -m chirb.characterise --workers 2` under `taskset -c 0,1`, all six points, with a CI run on the other six cores | 2 | 683 s (93 to 135 s a point; the slow corner's points take longest) |
+| `.ci/run` on a clean clone under `taskset -c 2-7`, with the run above on cores 0 and 1 | 6 | 549 s, of which characterisation 320 s and `signoff run` 36 s |
+
+The six points fit the 20 minutes that the plan gives characterisation on two cores. Each rebuilt Liberty file was equal to the committed one in every figure.
