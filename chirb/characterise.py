@@ -307,13 +307,24 @@ def timing_run(cell, corner, arc, side, slew, loads, config, folder):
                             f"in {STRETCHES} runs with the hold doubled each time ({last})")
 
 
-def characterise_arc(cell, corner, arc, config, out, pool):
-    slews, loads = config["slews_ns"], [load * cell.drive for load in config["loads_pf"]]
+def submit_arc(cell, corner, arc, config, out, pool):
+    """Start every run of one arc: {(slew index, side index): (future, folder)}."""
+    loads = [load * cell.drive for load in config["loads_pf"]]
     jobs = {}
-    for s, slew in enumerate(slews):
+    for s, slew in enumerate(config["slews_ns"]):
         for n, side in enumerate(arc.sides):
-            folder = out / f"{cell.name}_{arc.pin}_side{n}_slew{s}"
+            folder = Path(out) / f"{cell.name}_{arc.pin}_side{n}_slew{s}"
             jobs[s, n] = (pool.submit(timing_run, cell, corner, arc, side, slew, loads, config, folder), folder)
+    return jobs
+
+
+def characterise_arc(cell, corner, arc, config, out, pool):
+    return collect_arc(cell, corner, arc, config, submit_arc(cell, corner, arc, config, out, pool))
+
+
+def collect_arc(cell, corner, arc, config, jobs):
+    """The arc's tables from its finished runs."""
+    slews, loads = config["slews_ns"], [load * cell.drive for load in config["loads_pf"]]
     empty = lambda: {edge: [[0.0] * len(loads) for _ in slews] for edge in ("rise", "fall")}
     tables = Tables(empty(), empty(), empty(), {})
     rising_out = arc.sense == "positive_unate"
@@ -343,8 +354,12 @@ def characterise_arc(cell, corner, arc, config, out, pool):
 
 def characterise_leakage(cell, corner, out, pool):
     deck, names, vectors = leakage_deck(cell, corner)
-    folder = out / f"{cell.name}_leakage"
-    values = pool.submit(simulate, folder, deck, names).result()
+    folder = Path(out) / f"{cell.name}_leakage"
+    return pool.submit(simulate, folder, deck, names), vectors
+
+
+def leakage_states(cell, corner, values, vectors):
+    """[(input levels, watts)] for every input vector, from all supplies."""
     levels = {"VDD": corner.vdd, "VNW": corner.vnw, "VPW": corner.vpw}
     states = []
     for k, vector in enumerate(vectors):
@@ -354,15 +369,24 @@ def characterise_leakage(cell, corner, out, pool):
 
 
 def characterise(corner, names, netlists, out, workers, config):
-    out = Path(out)
-    results = {}
+    """Every run of every cell goes to one pool first, so that no worker waits on another cell."""
+    folder = Path(out) / corner.name
+    started = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        for name in names:
-            cell = load_cell(name, netlists)
-            if not cell.netlist.is_file():
-                raise CharacteriseError(f"{cell.netlist}: no extracted netlist; run make extract")
-            results[name] = (cell, {arc: characterise_arc(cell, corner, arc, config, out / corner.name, pool) for arc in arcs(cell)},
-                             characterise_leakage(cell, corner, out / corner.name, pool))
+        try:
+            for name in names:
+                cell = load_cell(name, netlists)
+                if not cell.netlist.is_file():
+                    raise CharacteriseError(f"{cell.netlist}: no extracted netlist; run make extract")
+                started[name] = (cell, {arc: submit_arc(cell, corner, arc, config, folder, pool) for arc in arcs(cell)},
+                                 characterise_leakage(cell, corner, folder, pool))
+            results = {}
+            for name, (cell, jobs, (leakage, vectors)) in started.items():
+                results[name] = (cell, {arc: collect_arc(cell, corner, arc, config, found) for arc, found in jobs.items()},
+                                 leakage_states(cell, corner, leakage.result(), vectors))
+        except CharacteriseError:
+            pool.shutdown(cancel_futures=True)
+            raise
     return results
 
 
