@@ -3,8 +3,8 @@
 flexcell gives the transistors, their nets and their order along the row. This
 module redraws them in the template's fixed bands with klayout.db: diffusion,
 gate columns, contacts, Metal1 straps from the sources to the rails, nBuLay, the
-VSS-edge strip, the wells, the pSD edge and the well labels. Signal wiring on
-Metal1 is left to each cell's own script, which gets the column positions back.
+VSS-edge strip, the wells and the pSD edge. Each cell's own script adds its signal
+wiring on Metal1 and the well labels, with the column positions that place() returns.
 """
 
 import dataclasses
@@ -15,6 +15,8 @@ from .kit import RULES
 
 # Metal1 over a contact column: the contact and 25 nm each side
 STRAP = RULES["Cnt.a"] + 0.05
+# a gate contact beside its gate column: its poly pad overlaps the column by 15 nm
+PAD_OFFSET = RULES["Gat.a"] / 2 + RULES["Cnt.d"] + RULES["Cnt.a"] / 2 - 0.015
 # least distance from an active edge to a cell side: half of Act.b, and pSD.c for P+ active
 NMOS_MARGIN = RULES["Act.b"] / 2
 PMOS_MARGIN = max(RULES["Act.b"] / 2, RULES["pSD.c"])
@@ -175,3 +177,19 @@ def signal_strip(cell, x, points, width=STRAP):
     """A vertical Metal1 strip at x that covers the contacts at the given y centres with end caps."""
     cap = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
     return cell.box("Metal1", snap(x - width / 2), snap(min(points) - cap), snap(x + width / 2), snap(max(points) + cap))
+
+
+def input_pin(cell, net, gate_x, side, tracks):
+    """A gate contact beside the gate column on the gap's track, side -1 for left and +1 for right,
+    with a Metal1 pin out to the nearest Metal2 track on that side."""
+    t = cell.template
+    contact_x = snap(gate_x + side * PAD_OFFSET)
+    contact = gate_contact(cell, gate_x, contact_x)
+    track = min((x for x in tracks if (x - contact_x) * side >= 0), key=lambda x: abs(x - contact_x))
+    reach = RULES["V1.a"] / 2 + RULES["V1.c"]
+    cap = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    left = snap(min(track - reach, contact.left - RULES["M1.c1"]))
+    right = snap(max(track + reach, contact.right + RULES["M1.c1"]))
+    cell.pin("Metal1", net, left, snap(t.gate_contact_y - cap), right, snap(t.gate_contact_y + cap),
+             (contact_x, t.gate_contact_y))
+    return contact

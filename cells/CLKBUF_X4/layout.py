@@ -35,21 +35,15 @@ def build(path, t=None):
     y = t.gate_contact_y
     via_cap = RULES["V1.a"] / 2 + RULES["V1.c1"]
     half = finish.STRAP / 2
-    offset = RULES["Gat.a"] / 2 + RULES["Cnt.d"] + RULES["Cnt.a"] / 2 - 0.015
 
-    # input: a gate contact left of the input gate, with a pin out to the nearest Metal2 track on that side
-    contact_x = snap(gate_in - offset)
-    contact = finish.gate_contact(cell, gate_in, contact_x)
-    track = max(x for x in tracks if x <= contact_x)
-    reach = RULES["V1.a"] / 2 + RULES["V1.c"]
-    cell.pin("Metal1", "A", snap(track - reach), snap(y - via_cap), snap(contact.right + RULES["M1.c1"]), snap(y + via_cap),
-             (contact_x, y))
+    # input left of the input gate
+    finish.input_pin(cell, "A", gate_in, -1, tracks)
 
     # n1: the first stage's drains joined across the gap, then over to a contact on the output gates' poly bar
     n1 = placed.contacts["n1"]
     x_n1 = n1[0][0]
     finish.signal_strip(cell, x_n1, [one for _, one in n1])
-    bar_contact = snap(outputs[0] - offset)
+    bar_contact = snap(outputs[0] - finish.PAD_OFFSET)
     contact = finish.gate_contact(cell, outputs[0], bar_contact)
     cell.box("Metal1", snap(x_n1 - half), snap(y - via_cap), snap(contact.right + RULES["M1.c1"]), snap(y + via_cap))
     bar = RULES["Cnt.a"] / 2 + RULES["Cnt.d"] - 0.05
