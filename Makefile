@@ -3,7 +3,7 @@
 PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) python3.12)
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := INV_X1 NAND2_X1 CLKBUF_X4 BIASTAP ISOCAP
+CELLS := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 SOURCES := $(wildcard chirb/*.py) spec/template.toml
 

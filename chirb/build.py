@@ -3,13 +3,19 @@
 import argparse
 import importlib.util
 import sys
+import tomllib
 from pathlib import Path
 
 from . import lef, template
 
 ROOT = Path(__file__).resolve().parent.parent
-# cells in the order the library lists them
-CELLS = ["INV_X1", "NAND2_X1", "CLKBUF_X4", "BIASTAP", "ISOCAP"]
+# cells in the order that the sign-off's configuration lists them
+CELLS = tomllib.loads((ROOT / "signoff" / "chirb.toml").read_text())["library"]["cells"]
+
+
+def settings(name):
+    """A cell's cell.toml: its LEF class and, for a logic cell, its Liberty function and drive."""
+    return tomllib.loads((ROOT / "cells" / name / "cell.toml").read_text())
 
 
 def layout_module(name):

@@ -16,15 +16,15 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import lef, liberty
+from . import build, lef, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = ROOT / "spec" / "characterisation.toml"
 LIMITS = ROOT / "signoff" / "chirb.limits.toml"
 MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-LOGIC_CELLS = ["INV_X1", "NAND2_X1", "CLKBUF_X4"]
-PHYSICAL_CELLS = ["BIASTAP", "ISOCAP"]
-SUPPLIES = ("VDD", "VNW", "VPW")
+# cells with a Liberty function are characterised; the others are listed by area and pg_pins
+LOGIC_CELLS = [name for name in build.CELLS if "function" in build.settings(name)]
+PHYSICAL_CELLS = [name for name in build.CELLS if name not in LOGIC_CELLS]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # an output counts as settled within this share of the supply of its rail
 SETTLED = 0.002
@@ -48,6 +48,10 @@ class Corner:
     temp: float
     vpw: float
     vnw: float
+
+    def levels(self):
+        """The supplies that carry current and energy, with their voltages; VSS is 0 V."""
+        return {"VDD": self.vdd, "VNW": self.vnw, "VPW": self.vpw}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -92,7 +96,7 @@ def corners(path=LIMITS):
 
 def load_cell(name, netlists):
     folder = ROOT / "cells" / name
-    options = tomllib.loads((folder / "cell.toml").read_text())
+    options = build.settings(name)
     directions = lef.directions_of(folder / f"{name}.v", name)
     ports = tuple(lef.ports_of(folder / f"{name}.cdl", name))
     box = lef_size(name)
@@ -148,8 +152,7 @@ def header(corner):
 
 
 def _supplies(corner, suffix):
-    levels = {"VDD": corner.vdd, "VNW": corner.vnw, "VPW": corner.vpw}
-    return "".join(f"v{name.lower()}_{suffix} {name.lower()}_{suffix} 0 {value:g}\n" for name, value in levels.items())
+    return "".join(f"v{name.lower()}_{suffix} {name.lower()}_{suffix} 0 {value:g}\n" for name, value in corner.levels().items())
 
 
 def _instance(cell, name, nets):
@@ -194,7 +197,7 @@ def timing_deck(cell, corner, arc, side, slew, loads, config, stretch=1):
                 f"meas tran charge_{tag} integ i(vi_{k}) from={at - lead:g}n to={until - lead * (edge == 0):g}n",
             ]
             names += [f"delay_{tag}", f"slew_{tag}", f"charge_{tag}"]
-            for supply in SUPPLIES:
+            for supply in corner.levels():
                 source = f"v{supply.lower()}_{k}"
                 measures += [f"meas tran q_{supply}_{tag} integ i({source}) from={at - lead:g}n to={until - lead * (edge == 0):g}n",
                              f"meas tran i_{supply}_{tag} avg i({source}) from={at - hold / 2:g}n to={at:g}n"]
@@ -217,10 +220,10 @@ def leakage_deck(cell, corner):
         lines.append(_supplies(corner, k))
         lines += [f"vin{k}_{pin.lower()} in{k}_{pin} 0 {corner.vdd * level:g}\n" for pin, level in zip(cell.inputs, vector)]
         lines.append(_instance(cell, k, nets))
-        names += [f"i_{supply}_{k}" for supply in SUPPLIES]
+        names += [f"i_{supply}_{k}" for supply in corner.levels()]
     lines.append(".control\nset num_threads=1\nop\n")
     lines += [f"let i_{supply}_{k} = i(v{supply.lower()}_{k})\nprint i_{supply}_{k}\n"
-              for k in range(len(vectors)) for supply in SUPPLIES]
+              for k in range(len(vectors)) for supply in corner.levels()]
     lines.append(".endc\n.end\n")
     return "".join(lines), names, vectors
 
@@ -262,9 +265,8 @@ def simulate(folder, deck, names):
 
 def supply_energy(values, corner, tag, window):
     """Energy drawn from the supplies over the window, less what the standing current would have drawn, in J."""
-    levels = {"VDD": corner.vdd, "VNW": corner.vnw, "VPW": corner.vpw}
     total = 0.0
-    for supply, volts in levels.items():
+    for supply, volts in corner.levels().items():
         charge = -values[f"q_{supply}_{tag}"]
         standing = -values[f"i_{supply}_{tag}"] * window * 1e-9
         total += volts * (charge - standing)
@@ -360,10 +362,9 @@ def characterise_leakage(cell, corner, out, pool):
 
 def leakage_states(cell, corner, values, vectors):
     """[(input levels, watts)] for every input vector, from all supplies."""
-    levels = {"VDD": corner.vdd, "VNW": corner.vnw, "VPW": corner.vpw}
     states = []
     for k, vector in enumerate(vectors):
-        watts = sum(volts * -values[f"i_{supply}_{k}"] for supply, volts in levels.items())
+        watts = sum(volts * -values[f"i_{supply}_{k}"] for supply, volts in corner.levels().items())
         states.append((dict(zip(cell.inputs, vector)), watts))
     return states
 
@@ -415,7 +416,7 @@ def main(argv=None):
         physical = [load_cell_physical(name) for name in PHYSICAL_CELLS]
         path = Path(args.out) / f"chirb_{corner.name}.lib"
         path.write_text(liberty.library(corner, config, results, physical))
-        print(f"wrote {path} in {time.time() - began:.0f} s on {args.workers} workers")
+        print(f"wrote {path} in {time.time() - began:.0f} s on {args.workers} workers", flush=True)
     return 0
 
 

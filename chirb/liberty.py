@@ -27,7 +27,7 @@ def _pg_pins(ports, indent):
                    for port in ports if port in kinds)
 
 
-def cell_text(cell, arcs, states, config, corner):
+def cell_text(cell, arcs, states, config):
     slews = config["slews_ns"]
     loads = [load * cell.drive for load in config["loads_pf"]]
     leak = [watts * 1e12 for _, watts in states]
@@ -92,7 +92,7 @@ def library(corner, config, results, physical):
             f"    index_1 (\"{_row(slews)}\");\n    index_2 (\"{_row(loads)}\");\n  }}\n",
             "  power_lut_template (energy_5x5) {\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
             f"    index_1 (\"{_row(slews)}\");\n    index_2 (\"{_row(loads)}\");\n  }}\n"]
-    body = [cell_text(cell, arcs, states, config, corner) for cell, arcs, states in results.values()]
+    body = [cell_text(cell, arcs, states, config) for cell, arcs, states in results.values()]
     body += [physical_text(*entry) for entry in physical]
     return "".join(head + body) + "}\n"
 
@@ -103,14 +103,15 @@ def read(path):
         return parse_liberty(handle.read())
 
 
+def _numbers(text):
+    return [float(x) for x in re.split(r"[,\s]+", str(text).strip('"').strip()) if x]
+
+
 def timing_table(library, cell, pin, related, kind):
     """(index_1, index_2, values) of one table of the arc related -> pin, as lists of floats."""
     group = library.get_group("cell", cell).get_group("pin", pin)
     for timing in group.get_groups("timing"):
         if str(timing["related_pin"]).strip('"') == related:
             table = timing.get_group(kind)
-            index_1 = [float(x) for x in re.split(r"[,\s]+", str(table["index_1"][0]).strip('"').strip()) if x]
-            index_2 = [float(x) for x in re.split(r"[,\s]+", str(table["index_2"][0]).strip('"').strip()) if x]
-            rows = [[float(x) for x in re.split(r"[,\s]+", str(row).strip('"').strip()) if x] for row in table["values"]]
-            return index_1, index_2, rows
+            return _numbers(table["index_1"][0]), _numbers(table["index_2"][0]), [_numbers(row) for row in table["values"]]
     raise KeyError(f"no {kind} of {related} to {pin} in {cell}")

@@ -20,14 +20,14 @@ class VerilogError(ValueError):
     pass
 
 
-def module(name, library):
+def module(name, library, source):
     text = (ROOT / "cells" / name / f"{name}.v").read_text()
     body = re.search(rf"(module\s+{re.escape(name)}\b.*?)\bendmodule", text, re.S)
     if not body:
         raise VerilogError(f"cells/{name}/{name}.v: no module {name}")
     cell = library.get_group("cell", name)
     if cell is None:
-        raise VerilogError(f"{LIB.name}: no cell {name}")
+        raise VerilogError(f"{source}: no cell {name}")
     paths = []
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -48,7 +48,7 @@ def write(lib=LIB, out=ROOT / "verilog" / "chirb.v"):
             "// Each specify delay is the Liberty table's entry at the middle input slew and the middle load.\n"
             "`timescale 1ns/1ps\n\n")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(head + "\n".join(module(name, library) for name in build.CELLS))
+    Path(out).write_text(head + "\n".join(module(name, library, Path(lib).name) for name in build.CELLS))
     return out
 
 

@@ -6,7 +6,7 @@ import pytest
 from chirb import build, checks, draw
 from chirb.checks import CheckError
 
-ROW_CELLS = [name for name in build.CELLS if name != "ISOCAP"]
+ROW_CELLS = [name for name in build.CELLS if not build.settings(name)["class"].startswith("ENDCAP")]
 
 
 @pytest.mark.parametrize("name", build.CELLS)

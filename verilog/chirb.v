@@ -7,7 +7,7 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.1837, 0.1955);
+    (A => Y) = (0.1836, 0.1954);
   endspecify
 endmodule
 

@@ -3,8 +3,6 @@
 import sys
 
 from chirb import draw, finish, flexplan, template
-from chirb.draw import snap
-from chirb.kit import RULES
 
 NETS = {"i": "A", "nq": "Y", "vss": "VSS", "vdd": "VDD"}
 
@@ -22,16 +20,8 @@ def build(path, t=None):
     cell.box("Metal1.pin", strip.left, strip.bottom, strip.right, strip.top)
     cell.text("Metal1.text", "Y", x, t.gate_contact_y)
 
-    # input bar on the gate contact track, reaching the first Metal2 track
-    track = t.metal2_tracks(cell.width)[0]
-    contact_x = snap(strip.left - RULES["M1.b"] - RULES["M1.c1"] - RULES["Cnt.a"] / 2)
-    contact = finish.gate_contact(cell, gate_x, contact_x)
-    reach = RULES["V1.a"] / 2 + RULES["V1.c"]
-    cap = RULES["V1.a"] / 2 + RULES["V1.c1"]
-    left = snap(min(track - reach, contact.left - RULES["M1.c1"]))
-    right = snap(contact.right + RULES["M1.c1"])
-    cell.pin("Metal1", "A", left, snap(t.gate_contact_y - cap), right, snap(t.gate_contact_y + cap),
-             (track, t.gate_contact_y))
+    # input left of the gate
+    finish.input_pin(cell, "A", gate_x, -1, t.metal2_tracks(cell.width))
 
     (left, right), = placed.nmos
     draw.well_labels(cell, vpw_at=((left + right) / 2, (t.nmos_bottom + t.nmos_top) / 2),

@@ -51,7 +51,8 @@ Every generator, the LEF writer and the tests read spec/template.toml, and the l
 
 | Liberty figure | how it is measured |
 |---|---|
-| cell_rise, cell_fall, rise_transition, fall_transition | the slowest side state that lets the input through |
+| cell_rise, cell_fall | the slowest side state that lets the input through |
+| rise_transition, fall_transition | the largest slew over those side states |
 | capacitance, rise_capacitance, fall_capacitance | charge into the pin over the swing, at the smallest slew and load |
 | rise_power, fall_power | energy drawn from VDD, VNW and VPW over the edge, less the standing current's, less the load's C V squared where the output rises |
 | leakage_power, cell_leakage_power | the power of all supplies at the operating point of each input vector, VPW's junction current included, and their mean |
