@@ -3,6 +3,7 @@
 PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) python3.12)
 VENV := .venv
 PY := $(VENV)/bin/python
+# every cell folder; the LEF lists them in the sign-off configuration's order, which chirb.build reads
 CELLS := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 SOURCES := $(wildcard chirb/*.py) spec/template.toml
@@ -28,7 +29,7 @@ build/gds/%.gds: cells/%/layout.py $(SOURCES) $(VENV)/done
 cells: $(GDS)
 
 build/lef/chirb.lef: $(GDS) $(wildcard cells/*/*.cdl cells/*/*.v cells/*/cell.toml)
-	$(PY) -m chirb.build lef $(CELLS)
+	$(PY) -m chirb.build lef
 
 # also refreshes the committed abstracts; the sign-off's rebuilt check compares the two
 lef: build/lef/chirb.lef

@@ -77,4 +77,4 @@ Each Liberty file has VDD, VSS, VNW and VPW as pg_pins (VNW of type nwell, VPW o
 | `python -m chirb.characterise --workers 2` under `taskset -c 0,1`, all six points, with light work on other cores | 2 | 449 s (51 to 102 s a point; the slow corner's points take longest) |
 | `.ci/run` on a clean clone beside the project under `taskset -c 0,1`, nothing else running | 2 | 677 s, of which characterisation 482 s and `signoff run` 49 s |
 
-The six points fit within the 20 minutes that the Continuous integration section of the Chirb architecture gives characterisation on two cores. In the second run above, every Liberty file was equal to the committed one in every figure.
+These runs were made on commits 250af06 and 15305c8, before INV_X1's input pin was shortened by 0.04 um; that change leaves the number of runs the same. The six points fit within the 20 minutes that the Continuous integration section of the Chirb architecture gives characterisation on two cores. Every CI run rebuilds the six Liberty files, and the sign-off's rebuilt check compares them with the committed ones.
