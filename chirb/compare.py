@@ -286,6 +286,17 @@ def _commit():
     return commit + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+def bias_points():
+    """The wells of each compared point in words, from the locked corners."""
+    corners = {corner.name: corner for corner in characterise.corners()}
+    words = []
+    for point in POINTS:
+        corner = corners[point]
+        name = point.rsplit("_", 1)[1].replace("speedup", "speed-up").replace("slowdown", "slow-down")
+        words.append(f"{name} with VPW at {corner.vpw:g} V and VNW at {corner.vnw:g} V")
+    return ", ".join(words)
+
+
 def report(results, command, seconds, workers):
     config = characterise.settings()
     slew = config["slews_ns"][SLEW_INDEX]
@@ -295,7 +306,7 @@ def report(results, command, seconds, workers):
              f"with the kit's models at typ (tt, 1.2 V, 25 C). Every input edge is a {slew:g} ns ramp (20 to 80 %), delays "
              "are taken at 50 % and slews from 20 % to 80 %, as in the Liberty files. The FO4 load is four times the "
              "measured input capacitance of the cell's own input (D for the flip-flop), placed as a capacitor. "
-             "The Chirb cell is run with VPW at 0 V (nominal), +0.3 V (speed-up) and -0.25 V (slow-down) and VNW at VDD. "
+             f"The Chirb cell is run at its three bias points ({bias_points()}). "
              "The kit cell has its bodies on VDD and VSS, so it has one column.", "",
              "Areas come from each library's LEF, so the kit's 3.78 um row is set against Chirb's 3.36 um row. "
              "Internal energy is the energy drawn from the supplies over the output's rise and fall, less the standing "

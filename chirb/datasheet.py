@@ -6,6 +6,7 @@ python -m chirb.datasheet [--cells CELL ...]
 import argparse
 import json
 import os
+import re
 import sys
 import textwrap
 from pathlib import Path
@@ -64,10 +65,19 @@ def _number(group, key, path, where):
         raise DatasheetError(f"{path}: {where} has no readable {key}") from None
 
 
+def _wells(path):
+    """VPW and VNW of the file's voltage_map, in V."""
+    found = dict(re.findall(rf"voltage_map\s*\(\s*(VPW|VNW)\s*,\s*({characterise.NUMBER})\s*\)", Path(path).read_text()))
+    if set(found) != {"VPW", "VNW"}:
+        raise DatasheetError(f"{path}: no voltage_map for both VPW and VNW")
+    return float(found["VPW"]), float(found["VNW"])
+
+
 def cell_figures(name, libs):
     """Everything the page shows that comes from Liberty: area, pins, leakage and timing per bias point."""
-    figures = {"pins": [], "leakage_pw": {}, "arcs": {}, "area": None, "function": ""}
+    figures = {"pins": [], "leakage_pw": {}, "wells": {}, "arcs": {}, "area": None, "function": ""}
     for point, (path, library) in libs.items():
+        figures["wells"][point] = _wells(path)
         group = _cell_group(library, path, name)
         figures["area"] = _number(group, "area", path, name)
         figures["leakage_pw"][point] = _number(group, "cell_leakage_power", path, name)
@@ -162,7 +172,8 @@ def page(name, figures, text, line, picture, pdf, png=None):
     axis = fig.add_axes((0.52, 0.58, 0.44, 0.32))
     axis.set_axis_off()
     rows = [[pin, kind, f"{cap * 1e3:.2f}" if cap is not None else ""] for pin, kind, cap in figures["pins"]]
-    leak = [["leakage (pW)", BIAS_NAMES[point], f"{value:.1f}"] for point, value in figures["leakage_pw"].items()]
+    leak = [["leakage (pW)", f"{BIAS_NAMES[point]}, VPW {figures['wells'][point][0]:g} V, VNW {figures['wells'][point][1]:g} V",
+             f"{value:.1f}"] for point, value in figures["leakage_pw"].items()]
     table = axis.table(cellText=rows + leak, colLabels=["pin", "direction or type", "capacitance (fF)"], loc="upper center")
     table.auto_set_font_size(False)
     table.set_fontsize(8)
@@ -187,7 +198,7 @@ def page(name, figures, text, line, picture, pdf, png=None):
             points = sorted(by_point, key=lambda point: volts[point])
             axis.plot([volts[point] for point in points], [by_point[point][2][MIDDLE][MIDDLE] * 1e3 for point in points],
                       marker="o", label=f"{related}>{pin} {kind[5:]}")
-        axis.set_xlabel("VPW (V)")
+        axis.set_xlabel("VPW (V), with VNW at VDD - VPW")
         axis.set_ylabel("delay (ps)")
         axis.set_title(f"trim curve, slew {slews[MIDDLE]:g} ns, load {loads[MIDDLE] * 1e3:g} fF", fontsize=9)
         axis.legend(fontsize=6)
@@ -210,8 +221,9 @@ def markdown(name, figures, text, line):
              "cell's GDS; do not edit it.", "", text, "", f"The cell's area is {figures['area']:.4g} um2.", "",
              "| pin | direction or type | capacitance (fF) |", "|---|---|---|"]
     lines += [f"| {pin} | {kind} | {f'{cap * 1e3:.2f}' if cap is not None else ''} |" for pin, kind, cap in figures["pins"]]
-    lines += ["", "| bias point | leakage (pW) |", "|---|---|"]
-    lines += [f"| {BIAS_NAMES[point]} | {value:.1f} |" for point, value in figures["leakage_pw"].items()]
+    lines += ["", "| bias point | VPW (V) | VNW (V) | leakage (pW) |", "|---|---|---|---|"]
+    lines += [f"| {BIAS_NAMES[point]} | {figures['wells'][point][0]:g} | {figures['wells'][point][1]:g} | {value:.1f} |"
+              for point, value in figures["leakage_pw"].items()]
     if figures["arcs"]:
         lines += ["", "Delays at the middle input slew and load of the tables:", "",
                   "| arc | " + " | ".join(BIAS_NAMES[point] for point in POINTS) + " |", "|---|---|---|---|"]

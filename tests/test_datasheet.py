@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -43,9 +44,10 @@ def test_main_stops_on_garbled_liberty(lib_folder, tmp_path, capsys):
 def test_short_table_is_named(lib_folder):
     path = lib_folder / "chirb_typ_1p20V_25C_nominal.lib"
     text = path.read_text()
-    row = '            "0.018938, 0.038868, 0.085965, 0.20994, 0.56777", \\\n'
-    assert row in text
-    path.write_text(text.replace(row, "", 1))
+    inverter = text.index("cell (INV_X1)")
+    table = text.index("cell_rise", inverter)
+    row = re.search(r'\n *"[^"\n]*", \\\n', text[table:])[0][1:]
+    path.write_text(text[:table] + text[table:].replace(row, "", 1))
     with pytest.raises(datasheet.DatasheetError, match=f"{path}: INV_X1 A to Y cell_rise"):
         datasheet.cell_figures("INV_X1", datasheet.libraries(lib_folder))
 
@@ -67,3 +69,22 @@ def test_pages_with_and_without_timing(lib_folder, tmp_path):
     filler = (tmp_path / "text" / "FILL1.md").read_text()
     assert "The cell has no timing." in filler and "cell_rise" not in filler
     assert (tmp_path / "out" / "FILL1.pdf").stat().st_size > 0
+
+
+def test_wells_of_each_bias_point_come_from_the_voltage_map(lib_folder, tmp_path):
+    code = datasheet.main(["--cells", "INV_X1", "--lib", str(lib_folder), "--out", str(tmp_path / "out"),
+                           "--text", str(tmp_path / "text"), "--results", str(CASES / "kit_comparison_inv.json")])
+    assert code == 0
+    inverter = (tmp_path / "text" / "INV_X1.md").read_text()
+    assert "| nominal | 0 | 1.2 |" in inverter
+    assert "| speed-up | 0.3 | 0.9 |" in inverter
+    assert "| slow-down | -0.05 | 1.25 |" in inverter
+
+
+def test_missing_well_voltage_is_named(lib_folder):
+    path = lib_folder / "chirb_typ_1p20V_25C_speedup.lib"
+    text = path.read_text()
+    assert "voltage_map (VNW, 0.9);" in text
+    path.write_text(text.replace("voltage_map (VNW, 0.9);", ""))
+    with pytest.raises(datasheet.DatasheetError, match=f"{path}: no voltage_map for both VPW and VNW"):
+        datasheet.cell_figures("INV_X1", datasheet.libraries(lib_folder))
