@@ -1,4 +1,4 @@
-"""bias_sweep: INV_X1 then CLKBUF_X4 on the klayout-pex segment, VPW swept, and the same chain on the sign-off's netlists."""
+"""The sign-off's bench bias_sweep: INV_X1 then CLKBUF_X4 on the klayout-pex segment along the trim path."""
 
 import os
 import re
@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from chirb import kpex  # noqa: E402
-from chirb.characterise import BenchError, CharacteriseError, simulate  # noqa: E402
+from chirb.characterise import LIMITS, BenchError, CharacteriseError, corners, simulate  # noqa: E402
 from chirb.characterise import bench_environment as environment  # noqa: E402
 
 SEGMENT_NETLIST = ROOT / "build" / "kpex" / f"{kpex.SEGMENT}.spice"
@@ -19,12 +19,13 @@ SLEW_NS = 0.08
 LOAD_PF = 0.1
 # each input level is held this long, which settles the output several times over at that load
 HOLD_NS = 2.0
-# the delay moves by about 1 ps from one bias point to the next, so the step is capped at 1 ps and
-# reltol and chgtol are those of the characterisation settings
+# With VPW moved alone (make sweep) the falling edge moves by about 1 ps a step, so the time step is capped
+# at 1 ps, and reltol and chgtol are those of the characterisation settings.
 STEP_NS = 0.001
 OPTIONS = ".options reltol=1e-5 chgtol=1e-17\n"
-# VPW from the slow-down to the speed-up point
-SWEEP = [round(-0.25 + 0.05 * k, 2) for k in range(12)]
+STEP_V = 0.05
+# bias values of the limits file are compared to within this
+TOLERANCE_V = 1e-6
 NOMINAL = 0.0
 EDGES = ("rise", "fall")
 # the segment's nets as the bench drives them; sub! is the substrate
@@ -32,6 +33,31 @@ SEGMENT_NETS = {"A": "in", "MID": "mid", "Y": "out", "VDD": "vdd", "VSS": "0", "
 CELL_NETS = {"INV_X1": {"A": "in", "Y": "mid"}, "CLKBUF_X4": {"A": "mid", "Y": "out"}}
 SUPPLY_NETS = {"VDD": "vdd", "VSS": "0", "VPW": "vpw", "VNW": "vnw"}
 
+
+def trim_path(path=LIMITS):
+    """VPW along the trim path, in steps from the lowest to the highest VPW of the published bias points."""
+    try:
+        published = corners(path)
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"{path}: a [[corner]] has no {error}") from None
+    off = [c.name for c in published if abs(c.vnw - (c.vdd - c.vpw)) > TOLERANCE_V]
+    if off:
+        raise BenchError(f"{path}: {', '.join(off)} lie off the trim path, where VNW = VDD - VPW")
+
+    ends = [min(c.vpw for c in published), max(c.vpw for c in published)]
+    first, last = (round(vpw / STEP_V) for vpw in ends)
+    if any(abs(vpw - k * STEP_V) > TOLERANCE_V for vpw, k in zip(ends, (first, last))):
+        raise BenchError(f"{path}: the trim path's ends, VPW {ends[0]:g} and {ends[1]:g} V, are not on its "
+                         f"{STEP_V:g} V steps")
+    if not first <= round(NOMINAL / STEP_V) <= last or first == last:
+        raise BenchError(f"{path}: the published VPW from {ends[0]:g} to {ends[1]:g} V give no trim path through "
+                         f"nominal ({NOMINAL:g} V)")
+    return [round(k * STEP_V, 2) for k in range(first, last + 1)]
+
+
+def trim_points(vdd, sweep):
+    """(VPW, VNW) at each step of the trim path, where VNW = VDD - VPW."""
+    return [(vpw, round(vdd - vpw, 6)) for vpw in sweep]
 
 
 def subcircuits(paths):
@@ -136,6 +162,19 @@ def judged(sweep, delays):
     return figures
 
 
+def printed(sweep, vdd, segment, library, figures):
+    """The bench's output lines. Figures are printed in full, so a range just under the limit never rounds up to it."""
+    lines = [f"* input slew {SLEW_NS * 1000:g} ps from 20 % to 80 %, load {LOAD_PF * 1000:g} fF, VNW = VDD - VPW"]
+    for k, vpw in enumerate(sweep):
+        lines.append(f"* vpw {vpw:+.2f} V, vnw {vdd - vpw:.2f} V: rise {segment['rise'][k]:.2f} ps, "
+                     f"fall {segment['fall'][k]:.2f} ps, VPW current {segment['ipw'][k]:.3e} A")
+    for name in ("monotonic", "range_pct", "range_rise_pct", "range_fall_pct", "nominal_rise_ps", "nominal_fall_ps"):
+        lines.append(f"{name} = {figures[name]!r}")
+    for edge in EDGES:
+        lines.append(f"extracted_{edge}_ps = {library[edge][0]!r}")
+    return lines
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -147,26 +186,18 @@ def main():
             if not path.is_file():
                 raise BenchError(f"{path} is missing" + ("; make kpex writes it" if path == SEGMENT_NETLIST else ""))
         header = f".include {header_path.resolve()}\n"
+        sweep = trim_path()
 
-        # VNW stays at the supply while VPW moves
-        points = [(vpw, vdd) for vpw in SWEEP]
         segment = run(folder / "kpex", f"bias_sweep, klayout-pex segment, {corner}", header, [SEGMENT_NETLIST],
-                      segment_chain(SEGMENT_NETLIST), vdd, points)
+                      segment_chain(SEGMENT_NETLIST), vdd, trim_points(vdd, sweep))
         library = run(folder / "extracted", f"bias_sweep, signoff extract netlists, {corner}", header,
                       [path.resolve() for path in netlists], library_chain(netlists), vdd, [(NOMINAL, vdd)])
-        figures = judged(SWEEP, segment)
+        figures = judged(sweep, segment)
     except (CharacteriseError, OSError, ValueError) as error:
         print(f"bias_sweep: {error}", file=sys.stderr)
         return 1
 
-    print(f"* input slew {SLEW_NS * 1000:g} ps from 20 % to 80 %, load {LOAD_PF * 1000:g} fF, VNW {vdd:g} V")
-    for k, vpw in enumerate(SWEEP):
-        print(f"* vpw {vpw:+.2f} V: rise {segment['rise'][k]:.2f} ps, fall {segment['fall'][k]:.2f} ps, "
-              f"VPW current {segment['ipw'][k]:.3e} A")
-    for name in ("monotonic", "range_pct", "range_rise_pct", "range_fall_pct", "nominal_rise_ps", "nominal_fall_ps"):
-        print(f"{name} = {figures[name]:.6g}")
-    for edge in EDGES:
-        print(f"extracted_{edge}_ps = {library[edge][0]:.6g}")
+    print("\n".join(printed(sweep, vdd, segment, library, figures)))
     return 0
 
 

@@ -10,7 +10,8 @@ from chirb import characterise, kpex
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SWEEP = [round(-0.25 + 0.05 * k, 2) for k in range(12)]
+SWEEP = [-0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3]
+NOMINAL = SWEEP.index(0.0)
 
 
 def load_bench():
@@ -40,24 +41,59 @@ def segment_netlist(tmp_path_factory):
     return out / f"{kpex.SEGMENT}.spice"
 
 
+# the trim path from the locked corners
+
+def test_the_trim_path_runs_from_slow_down_to_speed_up_in_fifty_millivolt_steps():
+    assert bench.trim_path() == SWEEP
+
+
+def test_the_trim_path_does_not_depend_on_the_order_of_the_corners():
+    assert bench.trim_path(CASES / "bias_sweep_limits_reordered.toml") == SWEEP
+
+
+def test_the_trim_path_moves_both_wells():
+    assert bench.trim_points(1.08, [-0.05, 0.0, 0.3]) == [(-0.05, 1.13), (0.0, 1.08), (0.3, 0.78)]
+
+
+@pytest.mark.parametrize("case", ["no_nominal", "below_nominal", "nominal_only", "off_path", "off_grid", "no_vpw",
+                                  "no_corner"])
+def test_limits_that_give_no_trim_path_through_nominal_fail(case):
+    with pytest.raises(characterise.CharacteriseError):
+        bench.trim_path(CASES / f"bias_sweep_limits_{case}.toml")
+
+
+def test_the_deck_sets_both_wells_at_every_point():
+    text, names = bench.deck("case", "", [], [], 1.08, bench.trim_points(1.08, SWEEP))
+    for vpw, vnw in bench.trim_points(1.08, SWEEP):
+        assert f"alter vpw dc = {vpw:g}\nalter vnw dc = {vnw:g}\n" in text
+    assert len(names) == 3 * len(SWEEP)
+
+
 # the sweep's figures
-
-def test_the_sweep_runs_from_slow_down_to_speed_up_in_fifty_millivolt_steps():
-    assert bench.SWEEP == SWEEP and SWEEP[0] == -0.25 and SWEEP[-1] == 0.3 and 0.0 in SWEEP
-
 
 def test_falling_delays_are_monotonic_and_the_range_is_their_change():
     figures = bench.judged(SWEEP, {"rise": falling(220.0, 2.0), "fall": falling(200.0, 1.0)})
     assert figures["monotonic"] == 1
-    assert figures["range_rise_pct"] == pytest.approx(100 * 22.0 / 210.0)
-    assert figures["range_fall_pct"] == pytest.approx(100 * 11.0 / 195.0)
+    assert figures["range_rise_pct"] == pytest.approx(100 * 14.0 / 218.0)
+    assert figures["range_fall_pct"] == pytest.approx(100 * 7.0 / 199.0)
 
 
+def out_of_order(values, kind):
+    values = list(values)
+    if kind == "swapped":
+        values[3], values[4] = values[4], values[3]
+    else:
+        values[4] = values[3] + (0.001 if kind == "rises" else 0.0)
+    return values
+
+
+@pytest.mark.parametrize("first", ["rise", "fall"], ids=["rise first", "fall first"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("step", [0.001, 0.0])
-def test_a_step_that_does_not_fall_breaks_monotonic_on_either_edge(edge, step):
-    delays = {"rise": falling(220.0, 2.0), "fall": falling(200.0, 1.0)}
-    delays[edge][6] = delays[edge][5] + step
+@pytest.mark.parametrize("kind", ["rises", "flat", "swapped"])
+def test_one_step_out_of_order_on_either_edge_breaks_monotonic(edge, kind, first):
+    fine = {"rise": falling(220.0, 2.0), "fall": falling(200.0, 1.0)}
+    fine[edge] = out_of_order(fine[edge], kind)
+    delays = {name: fine[name] for name in (first, "fall" if first == "rise" else "rise")}
     assert bench.judged(SWEEP, delays)["monotonic"] == 0
 
 
@@ -68,52 +104,70 @@ def test_the_smaller_range_of_the_two_edges_is_reported(smaller):
     assert figures["range_pct"] == figures[f"range_{smaller}_pct"] < figures[f"range_{larger}_pct"]
 
 
-def test_a_range_just_under_eight_percent_is_not_rounded_up():
-    # a change of 7.99 % of the nominal 200 ps
-    step = 0.08 * 200.0 / 11 * 0.999
-    delays = [200.0 + step * (5 - k) for k in range(len(SWEEP))]
-    figures = bench.judged(SWEEP, {"rise": delays, "fall": falling(220.0, 2.0)})
-    assert 7.99 < figures["range_pct"] < 8.0
+def printed_figures(figures):
+    found = {"rise": [100.0] * len(SWEEP), "fall": [100.0] * len(SWEEP), "ipw": [0.0] * len(SWEEP)}
+    lines = bench.printed(SWEEP, 1.2, found, found, figures)
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in lines if line[0] != "*")}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("under", [1e-3, 1e-9], ids=["0.001 %", "1e-9 %"])
+def test_a_range_just_under_eight_percent_on_one_edge_does_not_pass_as_eight(edge, under):
+    other = "fall" if edge == "rise" else "rise"
+    target = 8.0 - under
+    step = target / 100 * 200.0 / (len(SWEEP) - 1)
+    delays = {edge: [200.0 + step * (NOMINAL - k) for k in range(len(SWEEP))], other: falling(220.0, 4.0)}
+    figures = bench.judged(SWEEP, delays)
+    assert figures["range_pct"] == figures[f"range_{edge}_pct"]
+    assert figures["range_pct"] == pytest.approx(target, abs=1e-12)
+    assert figures["range_pct"] < 8.0
+    assert printed_figures(figures)["range_pct"] < 8.0
 
 
 @pytest.mark.parametrize("delays", [
     {"rise": falling(220.0, 2.0)},
+    {"fall": falling(200.0, 1.0)},
     {"rise": falling(220.0, 2.0), "fall": falling(200.0, 1.0)[:-1]},
     {"rise": falling(220.0, 2.0), "fall": [float("nan")] + falling(200.0, 1.0)[1:]},
     {"rise": falling(220.0, 2.0), "fall": [-1.0] + falling(200.0, 1.0)[1:]},
-], ids=["edge missing", "point missing", "not a number", "negative"])
+    {"rise": falling(220.0, 2.0), "fall": ["2.0"] + falling(200.0, 1.0)[1:]},
+], ids=["fall missing", "rise missing", "point missing", "not a number", "negative", "text"])
 def test_missing_or_bad_delays_fail(delays):
     with pytest.raises(bench.BenchError):
         bench.judged(SWEEP, delays)
 
 
-def test_a_sweep_without_its_nominal_point_fails():
-    sweep = [vpw for vpw in SWEEP if vpw != 0.0]
-    delays = {"rise": falling(220.0, 2.0)[:-1], "fall": falling(200.0, 1.0)[:-1]}
+@pytest.mark.parametrize("sweep", [[vpw for vpw in SWEEP if vpw != 0.0], SWEEP[::-1], SWEEP[:3] + SWEEP[2:-1]],
+                         ids=["no nominal", "falling", "repeated"])
+def test_a_sweep_without_its_nominal_point_or_out_of_order_fails(sweep):
+    delays = {"rise": falling(220.0, 2.0)[:len(sweep)], "fall": falling(200.0, 1.0)[:len(sweep)]}
     with pytest.raises(bench.BenchError):
         bench.judged(sweep, delays)
 
 
 # ngspice's output
 
-def run_on(case, monkeypatch):
-    text = (CASES / case).read_text()
+def run_on(text, monkeypatch):
     monkeypatch.setattr(bench, "simulate", lambda folder, deck, names: characterise.read_values(text, names, folder))
-    points = [(vpw, 1.08) for vpw in SWEEP]
-    return bench.run(Path("case"), "case", "", [], [], 1.08, points)
+    return bench.run(Path("case"), "case", "", [], [], 1.08, bench.trim_points(1.08, SWEEP))
 
 
 def test_a_whole_ngspice_output_gives_every_delay(monkeypatch):
-    found = run_on("bias_sweep_slow.log", monkeypatch)
-    assert found["rise"][0] == pytest.approx(319.106)
-    assert found["fall"][-1] == pytest.approx(272.3517, abs=0.01)
-    assert bench.judged(SWEEP, found)["monotonic"] == 1
+    found = run_on((CASES / "bias_sweep_slow.log").read_text(), monkeypatch)
+    assert found["rise"][0] == pytest.approx(305.2797)
+    assert found["fall"][-1] == pytest.approx(248.9221)
+    assert found["ipw"][-1] == pytest.approx(7.051357e-10)
+    figures = bench.judged(SWEEP, found)
+    assert figures["monotonic"] == 1
+    assert figures["range_pct"] == pytest.approx(100 * (305.2797 - 266.5033) / 299.7063)
 
 
-@pytest.mark.parametrize("case", ["bias_sweep_garbled.log", "bias_sweep_missing.log", "bias_sweep_error.log"])
+@pytest.mark.parametrize("case", ["bias_sweep_garbled.log", "bias_sweep_missing.log", "bias_sweep_error.log", None],
+                         ids=["garbled", "missing", "error", "empty"])
 def test_garbled_missing_or_failed_ngspice_output_fails(case, monkeypatch):
+    text = (CASES / case).read_text() if case else ""
     with pytest.raises(characterise.CharacteriseError):
-        run_on(case, monkeypatch)
+        run_on(text, monkeypatch)
 
 
 def test_the_bench_exits_non_zero_when_ngspice_fails(tmp_path):

@@ -1,0 +1,6 @@
+[[corner]]
+name = "typ_nominal"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {vnw = 1.2}
