@@ -1,5 +1,5 @@
-"""Largest voltage between two terminals of any transistor of the logic cells while they switch, at every
-supply of the kit's corners and every bias point.
+"""The bias_stress bench of the sign-off, which takes the largest voltage between two terminals of any device of
+the logic cells and the largest forward bias of any junction while the cells switch.
 
 python -m chirb.stress, which the sign-off runs as the bench bias_stress
 """
@@ -8,6 +8,7 @@ import concurrent.futures
 import dataclasses
 import itertools
 import math
+import os
 import re
 import sys
 import tomllib
@@ -19,7 +20,8 @@ from .characterise import CharacteriseError
 # The kit's slow, typical and fast corners run at these supplies. The locked corners hold only the first two,
 # so every run checks all three, whatever its own corner.
 SUPPLIES = (1.08, 1.20, 1.32)
-SWEEP_STEP_MV = 50
+# each process at the temperature of the kit's own corner of that process (slow 125 C, typical 25 C, fast -40 C)
+TEMPERATURES = {"ss": 125.0, "tt": 25.0, "ff": -40.0}
 ROW = "bias_stress"
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 TERMINALS = ("drain", "gate", "source", "body")
@@ -33,24 +35,35 @@ STEP_NS = 0.02
 # an output counts as switched within this share of the supply of its rail
 OUTPUT_MARGIN = 0.1
 WORKERS = 2
+OWN = "the cell under test"
+LV_MODELS = re.compile(r"(?im)^\s*\.lib\s+(\S*cornerMOSlv\.lib)\s+(\S+)\s*$")
 
 
 @dataclasses.dataclass(frozen=True)
 class Point:
+    process: str
     vdd: float
     vpw: float
     vnw: float
+    bias: str = "bias point"     # the published bias points and ends of the trim path that it stands for
 
     def label(self):
-        return f"VDD {self.vdd:.2f} V, VPW {self.vpw:+.2f} V, VNW {self.vnw:.2f} V"
+        return (f"{characterise.MODELS[self.process]} at {TEMPERATURES[self.process]:g} C, VDD {self.vdd:.2f} V, "
+                f"{self.bias} (VPW {self.vpw:+.2f} V, VNW {self.vnw:.2f} V)")
 
 
 @dataclasses.dataclass(frozen=True)
 class Device:
-    instance: str      # the cell's instance in the deck
+    instance: str      # the instance in the deck
     cell: str
     name: str
+    model: str
     nodes: tuple       # deck nets of drain, gate, source and body
+    owner: str         # the cell under test that the instance serves
+    role: str = OWN    # OWN, or the driver or load that the instance is
+
+    def where(self):
+        return f"{self.name} of {self.cell} in {self.instance}, {self.role}"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -58,15 +71,29 @@ class Worst:
     volts: float
     point: Point
     device: Device
-    terminals: tuple   # two (terminal, net)
+    terminals: tuple   # two (terminal, net); for a junction the positive side first
 
     def describe(self):
         (first, a), (second, b) = self.terminals
-        return (f"{self.device.cell} {self.device.name} in {self.device.instance}, {first} to {second} "
-                f"({a} to {b}), at {self.point.label()}")
+        return f"{self.device.where()}, {first} to {second} ({a} to {b}), {self.point.label()}"
+
+    def describe_junction(self):
+        (first, a), (second, b) = self.terminals
+        if first == "body":
+            node, terminal, body, side = b, second, a, "below"
+        else:
+            node, terminal, body, side = a, first, b, "above"
+        return f"node {node} ({self.device.name} {terminal}) {side} {body}, {self.device.where()}, {self.point.label()}"
 
 
-# bias points
+@dataclasses.dataclass(frozen=True)
+class CellResult:
+    cell: str
+    terminal: Worst    # largest voltage between two terminals of a device
+    forward: Worst     # largest forward bias of a drain or source junction
+
+
+# limit and bias points
 
 def stress_limit(path=characterise.LIMITS):
     """The largest terminal voltage that the specification's row allows, in V."""
@@ -76,22 +103,81 @@ def stress_limit(path=characterise.LIMITS):
     return float(rows[0]["max"])
 
 
-def published_vpw(path=characterise.LIMITS):
-    return sorted({corner.vpw for corner in characterise.corners(path)})
+def over_limit(results, limit):
+    """The cells whose terminal figure is above limit, in the order of results."""
+    return [name for name, result in results.items() if result.terminal.volts > limit]
 
 
-def bias_points(limit, published, supplies=SUPPLIES):
-    """Every published VPW at every supply, and the sweep: VPW from supply - limit up to the highest published
-    VPW, at the limit itself and on the 50 mV grid above it. VNW stays at the supply throughout."""
-    top = round(max(published) * 1000)
-    points = set()
-    for vdd in supplies:
-        low = round((vdd - limit) * 1000)
-        grid = range(math.ceil(low / SWEEP_STEP_MV) * SWEEP_STEP_MV, top + 1, SWEEP_STEP_MV)
-        for mv in {low, *grid, *(round(vpw * 1000) for vpw in published)}:
-            if mv <= top:
-                points.add(Point(vdd, mv / 1000, vdd))
-    return sorted(points, key=lambda p: (p.vdd, p.vpw))
+def bias_points(published, supplies=SUPPLIES, processes=tuple(TEMPERATURES)):
+    """Every process at every supply against each published bias point and each end of the trim path.
+
+    A published point is taken from its locked corner as VPW and the offset of VNW from that corner's VDD, and
+    is named by the last word of the corner's name. The trim path's ends are its lowest and highest published
+    VPW with VNW = VDD - VPW. Points that coincide are run once under all their names.
+    """
+    if not published:
+        raise CharacteriseError("no locked corner to take the bias points from")
+    offsets = {}
+    for corner in published:
+        key = (round(corner.vpw, 6), round(corner.vnw - corner.vdd, 6))
+        offsets.setdefault(key, []).append(corner.name.rpartition("_")[2])
+    low, high = min(corner.vpw for corner in published), max(corner.vpw for corner in published)
+    offsets.setdefault((round(low, 6), round(-low, 6)), []).append("low end of the trim path")
+    offsets.setdefault((round(high, 6), round(-high, 6)), []).append("high end of the trim path")
+    points = []
+    for process in processes:
+        for vdd in supplies:
+            for (vpw, offset), names in sorted(offsets.items()):
+                names = list(dict.fromkeys(names))
+                bias = " and ".join(filter(None, (", ".join(names[:-1]), names[-1])))
+                points.append(Point(process, vdd, vpw, round(vdd + offset, 6), bias))
+    return points
+
+
+# models
+
+def model_file(written):
+    """The model file of a .lib line, found as ngspice finds it: a bare name in the kit's model folder."""
+    path = Path(written)
+    if not path.is_absolute():
+        path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / path
+    return path
+
+
+def process_header(header, process):
+    """The header with the LV MOS section and the temperature of process in place of its own, every other line
+    kept as given. A header without exactly one .lib line of cornerMOSlv.lib, one that names a section the bench
+    does not know, and a model file without the wanted section stop the bench."""
+    found = LV_MODELS.findall(header)
+    if len(found) != 1:
+        raise CharacteriseError(f"the header holds {len(found)} .lib lines of cornerMOSlv.lib, not one")
+    written, section = found[0]
+    if section.lower() not in characterise.MODELS.values():
+        raise CharacteriseError(f"the header's cornerMOSlv.lib section {section} is none of the kit's plain "
+                                f"sections {sorted(characterise.MODELS.values())}")
+    if process not in TEMPERATURES:
+        raise CharacteriseError(f"process {process!r} has no temperature; the bench knows {sorted(TEMPERATURES)}")
+    path = model_file(written)
+    try:
+        sections = {name.lower() for name in re.findall(r"(?im)^\s*\.lib\s+(\S+)\s*$", path.read_text())}
+    except OSError as error:
+        raise CharacteriseError(f"{path}: the header's model file cannot be read ({error.strerror})") from None
+    wanted = characterise.MODELS[process]
+    if wanted not in sections:
+        raise CharacteriseError(f"{path}: no section {wanted} for process {process}")
+    if re.search(r"(?im)^\s*\.options?\b.*\btemp\s*=", header):
+        raise CharacteriseError("the header sets the temperature in an .option line, which the bench cannot move")
+
+    # swap the section and the temperature
+    lines = []
+    for line in header.splitlines():
+        if LV_MODELS.match(line):
+            line = f".lib {written} {wanted}"
+        elif re.match(r"(?i)\s*\.temp\b", line):
+            continue
+        lines.append(line)
+    lines.append(f".temp {TEMPERATURES[process]:g}")
+    return "\n".join(lines) + "\n"
 
 
 # netlist
@@ -194,26 +280,27 @@ def pattern(levels, slots):
     return "pwl(" + " ".join(f"{t:.6g}n {v}" for t, v in points) + ")"
 
 
+
 # deck
 
 @dataclasses.dataclass
 class Bench:
-    circuit: str       # the deck up to its control block
+    circuit: str       # the deck between its header and its control block
     devices: list
-    pairs: list        # net pairs whose largest difference is measured
+    pairs: list        # net pairs whose largest difference is measured both ways
     samples: list      # (net, ns, expected level, what) of each output at the end of each slot
     stop: float
 
 
-def bench(header, netlist, cells):
+def bench(netlist, cells):
     """Every cell once, each input driven by an INV_X1 from an ideal source that follows VDD, each output
-    loaded by an INV_X1. Every transistor of the deck is judged, drivers and loads included."""
+    loaded by an INV_X1. Every transistor of the deck is judged, drivers and loads included, and belongs to the
+    cell under test that its instance serves."""
     netlists = Path(netlist).parent
     driver = "INV_X1"
     driver_ports = ports_of(netlist, driver)
     rails = {"VDD": "vdd", "VSS": "vss", "VNW": "vnw", "VPW": "vpw"}
-    lines = ["* bias_stress: every logic cell switching at each supply and bias point\n", header,
-             f".include {Path(netlist).resolve()}\n", "vvss vss 0 0\nvvdd vdd 0 1.2\nvvpw vpw 0 0\nvvnw vnw 0 1.2\n"]
+    lines = [f".include {Path(netlist).resolve()}\n", "vvss vss 0 0\nvvdd vdd 0 1.2\nvvpw vpw 0 0\nvvnw vnw 0 1.2\n"]
     devices, samples = [], []
     plans = {name: plan_of(name, netlists) for name in cells}
     slots = max(len(levels) for levels, _ in plans.values())
@@ -223,7 +310,7 @@ def bench(header, netlist, cells):
         if tuple(p.upper() for p in ports) != tuple(p.upper() for p in cell.ports):
             raise CharacteriseError(f"{netlist}: {name} has ports {ports}, its CDL {cell.ports}")
         nets = rails | {pin: f"{name}_{pin}".lower() for pin in cell.inputs + cell.outputs}
-        instances = [(f"x{name}".lower(), name, ports, nets)]
+        instances = [(f"x{name}".lower(), name, ports, nets, OWN)]
 
         # drivers, inverting: the source carries the complement of the wanted input
         for pin in cell.inputs:
@@ -231,41 +318,41 @@ def bench(header, netlist, cells):
             wave = pattern([1 - level[pin] for level in levels], slots)
             lines += [f"vpat_{source} pat_{source} 0 {wave}\n", f"b{source} {source} 0 v = v(vdd) * v(pat_{source})\n"]
             instances.append((f"xdrive_{name}_{pin}".lower(), driver, driver_ports,
-                              rails | {"A": source, "Y": nets[pin]}))
+                              rails | {"A": source, "Y": nets[pin]}, f"driver of {name}/{pin}"))
 
         # loads and output samples
         for pin in cell.outputs:
             instances.append((f"xload_{name}_{pin}".lower(), driver, driver_ports,
-                              rails | {"A": nets[pin], "Y": f"load_{name}_{pin}".lower()}))
+                              rails | {"A": nets[pin], "Y": f"load_{name}_{pin}".lower()}, f"load on {name}/{pin}"))
             for k in range(slots):
                 samples.append((nets[pin], (k + 1) * SLOT_NS - RAMP_NS, outputs[k % len(outputs)][pin],
                                 f"{name}/{pin} in slot {k}"))
 
-        for instance, kind, port_list, port_nets in instances:
+        for instance, kind, port_list, port_nets, role in instances:
             lines.append(f"{instance} " + " ".join(port_nets[p] for p in port_list) + f" {kind}\n")
             local = {p.lower(): port_nets[p] for p in port_list}
-            for device, _, *terminals in devices_of(netlist, kind):
+            for device, model, *terminals in devices_of(netlist, kind):
                 if "0" in terminals:
                     raise CharacteriseError(f"{netlist}: {kind} {device} has a terminal on ground")
                 nodes = tuple(local.get(t.lower(), f"{instance}.{t.lower()}") for t in terminals)
-                devices.append(Device(instance, kind, device, nodes))
+                devices.append(Device(instance, kind, device, model, nodes, name, role))
     pairs = sorted({tuple(sorted(pair)) for device in devices
                     for pair in itertools.combinations(device.nodes, 2) if pair[0] != pair[1]})
     return Bench("".join(lines), devices, pairs, samples, slots * SLOT_NS)
 
 
 def control(bench_, points, first):
-    """One transient per point in one ngspice run; s_P_K is pair K's largest difference at point P, and
-    o_P_J output sample J."""
+    """One transient per point in one ngspice run. ab_P_K is the largest v(a) - v(b) of pair K = (a, b) at
+    point P, ba_P_K the largest v(b) - v(a), and o_P_J output sample J."""
     lines = [".control\nset num_threads=1\n"]
     names = []
     for p, point in enumerate(points, first):
         lines.append(f"alter vvdd dc = {point.vdd:g}\nalter vvpw dc = {point.vpw:g}\nalter vvnw dc = {point.vnw:g}\n")
         lines.append(f"tran {STEP_NS:g}n {bench_.stop:g}n 0 {STEP_NS:g}n\n")
         for k, (a, b) in enumerate(bench_.pairs):
-            name = f"s_{p}_{k}"
-            lines.append(f"let {name} = vecmax(abs(v({a}) - v({b})))\nprint {name}\n")
-            names.append(name)
+            lines.append(f"let ab_{p}_{k} = vecmax(v({a}) - v({b}))\nprint ab_{p}_{k}\n"
+                         f"let ba_{p}_{k} = vecmax(v({b}) - v({a}))\nprint ba_{p}_{k}\n")
+            names += [f"ab_{p}_{k}", f"ba_{p}_{k}"]
         for j, (net, at, _, _) in enumerate(bench_.samples):
             lines.append(f"meas tran o_{p}_{j} find v({net}) at={at:g}n\n")
             names.append(f"o_{p}_{j}")
@@ -289,73 +376,142 @@ def check_outputs(bench_, points, values):
                 raise CharacteriseError(f"{what} is {values[name]:.3f} V at {at:g} ns, not {rail}, at {point.label()}")
 
 
-def worst_by_point(bench_, points, values):
-    """The largest value of each point over every net pair, with the first device that has it between two
-    terminals; a missing value is an error."""
+def junctions(device):
+    """((terminal, net), (terminal, net)) of the drain and source junctions, the side that forward bias raises
+    first: the body of an NMOS, the drain or source of a PMOS."""
+    body = device.nodes[3]
     found = []
-    for p, point in enumerate(points):
-        largest = None
-        for k, pair in enumerate(bench_.pairs):
-            name = f"s_{p}_{k}"
-            if name not in values or not math.isfinite(values[name]):
-                raise CharacteriseError(f"no value of {name} ({pair[0]} to {pair[1]} at {point.label()})")
-            if largest is None or values[name] > values[f"s_{p}_{largest}"]:
-                largest = k
-        if largest is None:
-            raise CharacteriseError("no device to judge")
-        found.append(located(bench_, point, bench_.pairs[largest], values[f"s_{p}_{largest}"]))
+    for t in (0, 2):
+        node = device.nodes[t]
+        if node == body:
+            continue
+        ends = ((TERMINALS[3], body), (TERMINALS[t], node))
+        found.append(ends if device.model == "sg13_lv_nmos" else ends[::-1])
     return found
 
 
-def located(bench_, point, pair, volts):
-    for device in bench_.devices:
-        for (i, a), (j, b) in itertools.combinations(enumerate(device.nodes), 2):
-            if tuple(sorted((a, b))) == pair:
-                return Worst(volts, point, device, ((TERMINALS[i], a), (TERMINALS[j], b)))
-    raise CharacteriseError(f"no device between {pair[0]} and {pair[1]}")
+def cell_results(bench_, points, values, cells):
+    """Each cell's CellResult over its own devices, its drivers and its loads at every point, the first of
+    equals kept, with the cell's own devices ahead of its drivers and loads. A missing or unreadable value is
+    an error."""
+    index = {pair: k for k, pair in enumerate(bench_.pairs)}
+
+    def rise(p, point, a, b):
+        pair = tuple(sorted((a, b)))
+        if pair not in index:
+            raise CharacteriseError(f"no measured pair {a} to {b}")
+        name = f"{'ab' if pair[0] == a else 'ba'}_{p}_{index[pair]}"
+        if name not in values or not math.isfinite(values[name]):
+            raise CharacteriseError(f"no value of {name} (v({a}) - v({b}) at {point.label()})")
+        return values[name]
+
+    results = {}
+    for cell in cells:
+        devices = sorted((device for device in bench_.devices if device.owner == cell), key=lambda d: d.role != OWN)
+        if not devices:
+            raise CharacteriseError(f"no device of {cell} to judge")
+        terminal = forward = None
+        for p, point in enumerate(points):
+            for device in devices:
+                for (i, a), (j, b) in itertools.combinations(enumerate(device.nodes), 2):
+                    if a == b:
+                        continue
+                    volts = max(rise(p, point, a, b), rise(p, point, b, a))
+                    if terminal is None or volts > terminal.volts:
+                        terminal = Worst(volts, point, device, ((TERMINALS[i], a), (TERMINALS[j], b)))
+                for ends in junctions(device):
+                    volts = rise(p, point, ends[0][1], ends[1][1])
+                    if forward is None or volts > forward.volts:
+                        forward = Worst(volts, point, device, ends)
+        if terminal is None or forward is None:
+            raise CharacteriseError(f"{cell}: no bias point, or no junction, to judge")
+        results[cell] = CellResult(cell, terminal, forward)
+    return results
 
 
-def worst(found):
-    """The largest of several points' Worst, the first of equals."""
-    if not found:
-        raise CharacteriseError("no bias point to judge")
-    return max(found, key=lambda w: w.volts)
+def largest(results, figure):
+    """The largest of the cells' Worst for figure ("terminal" or "forward"), the first of equals."""
+    if not results:
+        raise CharacteriseError("no cell to judge")
+    return max((getattr(result, figure) for result in results.values()), key=lambda w: w.volts)
 
+
+# runs
 
 def measure(header, netlist, cells, points, out, workers=WORKERS):
-    """Run the points in up to workers ngspice runs, each with its own folder; each point's Worst, by supply and VPW."""
-    bench_ = bench(header, netlist, cells)
-    chunks = [points[k::workers] for k in range(workers) if points[k::workers]]
-    order = [point for chunk in chunks for point in chunk]
+    """Run the points in up to workers ngspice runs at once, one run for each process and supply in its own
+    folder, and return each cell's CellResult."""
+    bench_ = bench(netlist, cells)
+    headers = {process: process_header(header, process) for process in dict.fromkeys(p.process for p in points)}
+    groups = {}
+    for point in points:
+        groups.setdefault((point.process, point.vdd), []).append(point)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs, first = [], 0
-        for k, chunk in enumerate(chunks):
-            text, names = control(bench_, chunk, first)
-            jobs.append(pool.submit(characterise.simulate, Path(out) / f"run{k}", bench_.circuit + text, names))
-            first += len(chunk)
+        jobs, order = [], []
+        for (process, vdd), group in groups.items():
+            section = characterise.MODELS[process]
+            title = (f"* bias_stress: every logic cell switching, {section} at {TEMPERATURES[process]:g} C, "
+                     f"VDD {vdd:.2f} V, every bias point\n")
+            text, names = control(bench_, group, len(order))
+            folder = Path(out) / f"{section}_{vdd:.2f}V".replace(".", "p")
+            jobs.append(pool.submit(characterise.simulate, folder, title + headers[process] + bench_.circuit + text,
+                                    names))
+            order += group
         values = {}
         for job in jobs:
             values |= job.result()
     check_outputs(bench_, order, values)
-    return sorted(worst_by_point(bench_, order, values), key=lambda w: (w.point.vdd, w.point.vpw))
+    return cell_results(bench_, order, values, cells)
+
+
+def run(header, netlists, out, cells=None, workers=WORKERS, limits=characterise.LIMITS):
+    """The whole bench: every logic cell (LOGIC_CELLS and FLIPFLOPS unless cells names others) under the kit's
+    slow, typical and fast models, each at 1.08, 1.20 and 1.32 V, against every published bias point and both
+    ends of the trim path.
+
+    header is the text of a deck header with one .lib line of cornerMOSlv.lib (the sign-off's $SIGNOFF_HEADER,
+    or characterise.header of a corner). netlists are the SPICE files that hold the cells and INV_X1, joined
+    into out/cells.spice when there are several. out is the run folder, and workers the number of ngspice runs
+    at once.
+
+    Returns a dict from each cell's name to its CellResult, in the order of cells. CellResult.terminal is the
+    Worst of the largest voltage between two terminals of any device of the cell, its drivers or its loads, and
+    CellResult.forward the Worst of the largest forward bias of a drain or source junction of the same devices
+    (VPW above an NMOS node, a PMOS node above VNW). Each Worst holds volts (V), point (process, supply and
+    bias point), device (its instance, cell, name and role) and terminals, and describe() and
+    describe_junction() put them in words. A failed or unreadable run raises CharacteriseError.
+    """
+    cells = list(cells or characterise.LOGIC_CELLS + characterise.FLIPFLOPS)
+    netlists = [Path(path) for path in ([netlists] if isinstance(netlists, (str, Path)) else netlists)]
+    if not netlists:
+        raise CharacteriseError("no netlist to run")
+    netlist = netlists[0]
+    if len(netlists) > 1:
+        Path(out).mkdir(parents=True, exist_ok=True)
+        netlist = Path(out) / "cells.spice"
+        netlist.write_text("".join(path.read_text() + "\n" for path in netlists))
+    return measure(header, netlist, cells, bias_points(characterise.corners(limits)), out, workers)
 
 
 def main():
     try:
-        header = Path(characterise.bench_environment("SIGNOFF_HEADER"))
+        header = Path(characterise.bench_environment("SIGNOFF_HEADER")).read_text()
         netlist = Path(characterise.bench_environment("SIGNOFF_NETLIST"))
         out = Path(characterise.bench_environment("SIGNOFF_DIR"))
-        cells = characterise.LOGIC_CELLS + characterise.FLIPFLOPS
-        points = bias_points(stress_limit(), published_vpw())
-        found = measure(f".include {header}\n", netlist, cells, points, out)
-        largest = worst(found)
+        limit = stress_limit()
+        results = run(header, netlist, out)
+        terminal, forward = largest(results, "terminal"), largest(results, "forward")
     except (CharacteriseError, OSError) as error:
         print(f"bias_stress: {error}", file=sys.stderr)
         return 1
-    for each in found:
-        print(f"* {each.volts:.4f} V, {each.describe()}")
-    print(f"* largest: {largest.volts:.4f} V, {largest.describe()}")
-    print(f"max_terminal_v = {largest.volts:.4f}")
+    for name, result in results.items():
+        print(f"* {name}, largest terminal voltage {result.terminal.volts:.4f} V: {result.terminal.describe()}")
+        print(f"* {name}, largest forward bias {result.forward.volts:.4f} V: {result.forward.describe_junction()}")
+    print(f"* largest terminal voltage {terminal.volts:.4f} V: {terminal.describe()}")
+    print(f"* largest forward bias {forward.volts:.4f} V: {forward.describe_junction()}")
+    print(f"* over the specification's {limit:g} V: {', '.join(over_limit(results, limit)) or 'no cell'}")
+    print(f"max_terminal_v = {terminal.volts:.4f}")
+    print(f"max_forward_v = {forward.volts:.4f}")
     return 0
 
 
