@@ -1,8 +1,7 @@
-"""make sweep: the bias_sweep chain over each corner's whole VPW range and over VNW, into reports/bias_sweep.md."""
+"""make sweep: the bias_sweep chain along the trim path and with each well moved alone, into reports/bias_sweep.md."""
 
 import concurrent.futures
 import datetime
-import math
 import os
 import subprocess
 import sys
@@ -11,19 +10,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import bias_sweep  # noqa: E402
-from bias_sweep import ROOT, SEGMENT_NETLIST  # noqa: E402
+from bias_sweep import EDGES, ROOT, SEGMENT_NETLIST, STEP_V  # noqa: E402
 from chirb.characterise import CharacteriseError, Corner, corners, header  # noqa: E402
+from chirb.stress import stress_limit  # noqa: E402
 
 OUT = ROOT / "build" / "sweep"
 REPORT = ROOT / "reports" / "bias_sweep.md"
-# the kit's LV models state 1.6 V between any two terminals
-LIMIT_V = 1.6
-STEP_V = 0.05
+# the specification's limit of static forward bias of any junction
 FORWARD_V = 0.3
-# VNW moved block-wide from the supply, with VPW at 0 V
-VNW_OFFSETS = (-0.3, -0.15, 0.0, 0.15, 0.3)
+# a well moved alone is taken this many steps past the last point within both limits
+PAST = 2
+# no well moved alone gets this far from nominal within the limits
+MOST_STEPS = 40
 FAST = Corner("fast_1p32V_m40C", "ff", 1.32, -40.0, 0.0, 1.32)
 WORKERS = 2
+SWEEPS = {"trim": "Trim path", "vpw": "VPW alone, VNW at VDD", "vnw": "VNW alone, VPW at 0 V"}
 
 
 def sweep_corners():
@@ -33,25 +34,54 @@ def sweep_corners():
     return found + [FAST]
 
 
-def vpw_points(vdd):
-    """VPW in steps from the lowest that keeps VDD - VPW within the limit up to the forward bound."""
-    first = math.ceil(round((vdd - LIMIT_V) / STEP_V, 6))
-    last = round(FORWARD_V / STEP_V)
-    return [round(k * STEP_V, 2) for k in range(first, last + 1)]
+def static_stress(vdd, vpw, vnw):
+    """The largest static voltage between two terminals, VSS, VDD, VPW and VNW taken pairwise."""
+    levels = (0.0, vdd, vpw, vnw)
+    return max(levels) - min(levels)
 
 
-def vnw_points(vdd):
-    return [round(vdd + offset, 2) for offset in VNW_OFFSETS if vdd + offset <= LIMIT_V + 1e-9]
+def static_forward(vdd, vpw, vnw):
+    """The largest static forward bias, of the p-well over VSS or of VDD over VNW; negative is reverse bias."""
+    return max(vpw, vdd - vnw)
 
 
-def run_corner(corner, kind):
-    if kind == "vpw":
-        points = [(vpw, corner.vdd) for vpw in vpw_points(corner.vdd)]
-    else:
-        points = [(0.0, vnw) for vnw in vnw_points(corner.vdd)]
-    found = bias_sweep.run(OUT / corner.name / kind, f"bias sweep of {kind}, {corner.name}", header(corner),
-                           [SEGMENT_NETLIST], bias_sweep.segment_chain(SEGMENT_NETLIST), corner.vdd, points)
-    return points, found
+def beyond(vdd, vpw, vnw, limit):
+    """The limits that a bias point breaks."""
+    found = []
+    if static_stress(vdd, vpw, vnw) > limit + bias_sweep.TOLERANCE_V:
+        found.append("stress")
+    if static_forward(vdd, vpw, vnw) > FORWARD_V + bias_sweep.TOLERANCE_V:
+        found.append("forward bias")
+    return found
+
+
+def moved_alone(vdd, limit, well):
+    """One well moved in steps from nominal each way, up to the last point within both limits and PAST steps on."""
+    def point(k):
+        if well == "vpw":
+            return round(k * STEP_V, 6), vdd
+        return 0.0, round(vdd + k * STEP_V, 6)
+
+    ends = []
+    for direction in (-1, 1):
+        k = 0
+        while not beyond(vdd, *point(k + direction), limit):
+            k += direction
+            if abs(k) > MOST_STEPS:
+                raise CharacteriseError(f"{well} moved alone at {vdd:g} V stays within the limits past {k} steps")
+        ends.append(k + direction * PAST)
+    return [point(k) for k in range(ends[0], ends[1] + 1)]
+
+
+def sweep_points(corner, limit, kind):
+    if kind == "trim":
+        return bias_sweep.trim_points(corner.vdd, bias_sweep.trim_path())
+    return moved_alone(corner.vdd, limit, kind)
+
+
+def run_sweep(corner, kind, points):
+    return bias_sweep.run(OUT / corner.name / kind, f"bias sweep, {SWEEPS[kind]}, {corner.name}", header(corner),
+                          [SEGMENT_NETLIST], bias_sweep.segment_chain(SEGMENT_NETLIST), corner.vdd, points)
 
 
 def commit():
@@ -63,56 +93,77 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def vpw_table(points, found):
-    nominal = [vpw for vpw, _ in points].index(0.0)
-    lines = ["| VPW (V) | rise (ps) | fall (ps) | rise, % of nominal | fall, % of nominal | VPW current (pA) |",
-             "|---|---|---|---|---|---|"]
-    for k, (vpw, _) in enumerate(points):
+def nominal_index(corner, points):
+    found = [k for k, (vpw, vnw) in enumerate(points)
+             if abs(vpw) < bias_sweep.TOLERANCE_V and abs(vnw - corner.vdd) < bias_sweep.TOLERANCE_V]
+    if len(found) != 1:
+        raise CharacteriseError(f"{corner.name}: the sweep has {len(found)} nominal points")
+    return found[0]
+
+
+def sweep_table(corner, limit, points, found):
+    nominal = nominal_index(corner, points)
+    lines = ["| VPW (V) | VNW (V) | rise (ps) | fall (ps) | rise, % of nominal | fall, % of nominal | VPW current (pA) "
+             "| largest static voltage (V) | static forward bias (V) | beyond the limit of |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for k, (vpw, vnw) in enumerate(points):
         rise, fall = found["rise"][k], found["fall"][k]
-        lines.append(f"| {vpw:+.2f} | {rise:.1f} | {fall:.1f} | {100 * rise / found['rise'][nominal]:.1f} | "
-                     f"{100 * fall / found['fall'][nominal]:.1f} | {found['ipw'][k] * 1e12:.3g} |")
+        marks = beyond(corner.vdd, vpw, vnw, limit)
+        lines.append(f"| {vpw:+.2f} | {vnw:.2f} | {rise:.1f} | {fall:.1f} | "
+                     f"{100 * rise / found['rise'][nominal]:.1f} | {100 * fall / found['fall'][nominal]:.1f} | "
+                     f"{found['ipw'][k] * 1e12:.3g} | {static_stress(corner.vdd, vpw, vnw):.2f} | "
+                     f"{max(0.0, static_forward(corner.vdd, vpw, vnw)):.2f} | "
+                     f"{', '.join(f'**{mark}**' for mark in marks)} |")
     return lines
 
 
-def vnw_table(points, found):
-    lines = ["| VNW (V) | rise (ps) | fall (ps) |", "|---|---|---|"]
-    for k, (_, vnw) in enumerate(points):
-        lines.append(f"| {vnw:.2f} | {found['rise'][k]:.1f} | {found['fall'][k]:.1f} |")
-    return lines
+def summary_row(corner, points, found):
+    sweep = [vpw for vpw, _ in points]
+    figures = bias_sweep.judged(sweep, found)
+    return (f"| {corner.name} | mos_{corner.process} | {sweep[0]:+.2f} to {sweep[-1]:+.2f} | "
+            f"{'yes' if figures['monotonic'] else 'no'} | {figures['range_rise_pct']:.2f} % | "
+            f"{figures['range_fall_pct']:.2f} % | {figures['range_pct']:.2f} % |")
 
 
-def falls(values):
-    return all(b < a for a, b in zip(values, values[1:]))
-
-
-def report(results, started, seconds, cores):
+def report(results, limit, started, seconds, cores, forward=None):
+    """The report's text; forward holds the lines of the section on transient forward bias, if there are any."""
     lines = ["# Bias sweep", "",
              "The chain of INV_X1 followed by CLKBUF_X4 is simulated on the klayout-pex netlist of the bench segment "
              f"(make kpex), driven by a straight input ramp of {bias_sweep.SLEW_NS * 1000:g} ps from 20 % to 80 % of the "
-             f"supply and loaded by {bias_sweep.LOAD_PF * 1000:g} fF. Delays are taken at half the supply. The rise column "
-             "belongs to the rising input edge. VPW is stepped by "
-             f"{STEP_V:g} V from the lowest value that keeps VDD - VPW within {LIMIT_V:g} V up to +{FORWARD_V:g} V, with VNW "
-             "at the supply. The VPW current is the current drawn from the VPW source at the operating point with the "
-             "input low (negative where VPW takes current in).", "",
+             f"supply and loaded by {bias_sweep.LOAD_PF * 1000:g} fF. Delays are taken at half the supply. The rise "
+             "column belongs to the rising input edge. The VPW current is the current drawn from the VPW source at "
+             "the operating point with the input low (negative where VPW takes current in).", "",
+             "Three sweeps are run at each corner in steps of "
+             f"{STEP_V:g} V. The trim path moves both wells, with VNW = VDD - VPW, from the lowest to the highest VPW "
+             "of the locked corners' bias points, which are the slow-down and speed-up points. The other two sweeps "
+             "move one well alone from nominal, VPW with VNW at VDD and VNW with VPW at 0 V. Each is taken both ways to "
+             f"the last point within both limits and {PAST} steps further, so that the marks show where each limit "
+             "lies.", "",
+             f"Two limits are marked. The specification's {limit:g} V between any two terminals is taken here as the "
+             "largest static voltage between any two of VSS, VDD, VPW and VNW. The specification's static forward bias "
+             f"of {FORWARD_V:g} V is taken as VPW above VSS or VDD above VNW. A point past either limit names it in the "
+             "last column. Both limits are judged here on the static levels only. Output overshoot and stack nodes add "
+             "to both in transients, and the bias_stress bench takes those.", "",
              f"This run started at {started} UTC from commit {commit()}, took {seconds:.0f} s with at most {WORKERS} "
              f"ngspice runs at once on cores {cores}, and was written by make sweep.", ""]
+
     lines += ["## Summary", "",
-              "| corner | models | VPW range (V) | both edges fall at every step | rise change, slow-down to speed-up | fall change, slow-down to speed-up |",
-              "|---|---|---|---|---|---|"]
-    for corner, (vpw_points_, vpw_found), _ in results:
-        sweep = [vpw for vpw, _ in vpw_points_]
-        nominal, slow, fast = (sweep.index(v) for v in (0.0, -0.25, 0.3))
-        changes = [100 * (vpw_found[e][slow] - vpw_found[e][fast]) / vpw_found[e][nominal] for e in ("rise", "fall")]
-        lines.append(f"| {corner.name} | mos_{corner.process} | {sweep[0]:+.2f} to {sweep[-1]:+.2f} | "
-                     f"{'yes' if falls(vpw_found['rise']) and falls(vpw_found['fall']) else 'no'} | "
-                     f"{changes[0]:.2f} % | {changes[1]:.2f} % |")
-    lines += ["", "The changes are taken between -0.25 V and +0.3 V as a share of the delay at 0 V.", ""]
-    for corner, (points, found), (vnw_points_, vnw_found) in results:
-        lines += [f"## {corner.name}", "", f"VDD {corner.vdd:g} V, {corner.temp:g} C, VNW {corner.vdd:g} V.", ""]
-        lines += vpw_table(points, found)
-        lines += ["", "VNW moved block-wide, VPW at 0 V:", ""]
-        lines += vnw_table(vnw_points_, vnw_found)
-        lines.append("")
+              "| corner | models | trim path, VPW (V) | both edges fall at every step | rise change | fall change "
+              "| smaller change |",
+              "|---|---|---|---|---|---|---|"]
+    lines += [summary_row(corner, *sweeps["trim"]) for corner, sweeps in results]
+    lines += ["", "Each change is taken from the slow-down to the speed-up end of the trim path, as a share of the "
+              "delay at nominal bias.", ""]
+
+    for corner, sweeps in results:
+        lines += [f"## {corner.name}", "", f"VDD {corner.vdd:g} V, {corner.temp:g} C, models mos_{corner.process}.", ""]
+        for kind, title in SWEEPS.items():
+            lines += [f"### {title}", ""]
+            lines += sweep_table(corner, limit, *sweeps[kind])
+            lines.append("")
+
+    if forward:
+        lines += ["## Transient forward bias", "", *forward, ""]
     return "\n".join(lines)
 
 
@@ -123,16 +174,21 @@ def main():
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     cores = ",".join(str(core) for core in sorted(os.sched_getaffinity(0)))
     clock = datetime.datetime.now()
-    selected = sweep_corners()
     try:
+        limit = stress_limit()
+        selected = sweep_corners()
+        plans = {(c.name, kind): sweep_points(c, limit, kind) for c in selected for kind in SWEEPS}
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {(c.name, kind): pool.submit(run_corner, c, kind) for c in selected for kind in ("vpw", "vnw")}
-            results = [(c, jobs[c.name, "vpw"].result(), jobs[c.name, "vnw"].result()) for c in selected]
-    except (CharacteriseError, OSError) as error:
+            jobs = {(c.name, kind): pool.submit(run_sweep, c, kind, plans[c.name, kind])
+                    for c in selected for kind in SWEEPS}
+            results = [(c, {kind: (plans[c.name, kind], jobs[c.name, kind].result()) for kind in SWEEPS})
+                       for c in selected]
+        seconds = (datetime.datetime.now() - clock).total_seconds()
+        text = report(results, limit, started, seconds, cores)
+    except (CharacteriseError, OSError, ValueError) as error:
         print(f"bias_sweep_report: {error}", file=sys.stderr)
         return 1
-    seconds = (datetime.datetime.now() - clock).total_seconds()
-    REPORT.write_text(report(results, started, seconds, cores))
+    REPORT.write_text(text)
     print(f"wrote {REPORT}")
     return 0
 

@@ -183,6 +183,55 @@ def test_the_bench_exits_non_zero_when_ngspice_fails(tmp_path):
     assert "monotonic =" not in run.stdout
 
 
+# make sweep's marks and report
+
+@pytest.fixture(scope="module")
+def sweep_report():
+    spec = importlib.util.spec_from_file_location("bias_sweep_report", ROOT / "benches" / "bias_sweep_report.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("vpw, vnw, marks", [
+    (-0.4, 1.2, []), (-0.401, 1.2, ["stress"]),
+    (0.0, 1.6, []), (0.0, 1.601, ["stress"]),
+    (-0.2, 1.4, []), (-0.2, 1.401, ["stress"]), (-0.201, 1.4, ["stress"]),
+    (0.3, 1.2, []), (0.301, 1.2, ["forward bias"]),
+    (0.0, 0.9, []), (0.0, 0.899, ["forward bias"]),
+    (0.301, 1.61, ["stress", "forward bias"]),
+])
+def test_a_point_just_past_either_limit_is_marked(sweep_report, vpw, vnw, marks):
+    assert sweep_report.beyond(1.2, vpw, vnw, 1.6) == marks
+
+
+@pytest.mark.parametrize("vpw, vnw", [(-0.3, 1.4), (-0.2, 1.5)], ids=["VPW lower", "VNW higher"])
+def test_the_largest_static_pair_is_taken_whichever_well_gives_it(sweep_report, vpw, vnw):
+    assert sweep_report.static_stress(1.2, vpw, vnw) == pytest.approx(1.7)
+
+
+@pytest.mark.parametrize("well", ["vpw", "vnw"])
+def test_a_well_moved_alone_ends_two_steps_past_each_limit(sweep_report, well):
+    points = sweep_report.moved_alone(1.2, 1.6, well)
+    marks = [sweep_report.beyond(1.2, vpw, vnw, 1.6) for vpw, vnw in points]
+    assert (0.0, 1.2) in points
+    assert [bool(mark) for mark in marks] == [True] * 2 + [False] * (len(points) - 4) + [True] * 2
+    moved = [vpw for vpw, _ in points] if well == "vpw" else [vnw for _, vnw in points]
+    assert (moved[0], moved[-1]) == ((-0.5, 0.4) if well == "vpw" else (0.8, 1.7))
+
+
+def test_the_transient_forward_bias_section_is_written_only_when_given(sweep_report):
+    corner = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25.0, 0.0, 1.2)
+    points = bench.trim_points(1.2, SWEEP)
+    found = {"rise": falling(220.0, 2.0), "fall": falling(200.0, 1.0), "ipw": [0.0] * len(SWEEP)}
+    results = [(corner, {kind: (points, found) for kind in sweep_report.SWEEPS})]
+    plain = sweep_report.report(results, 1.6, "start", 1.0, "4,5")
+    assert "Transient forward bias" not in plain
+    filled = sweep_report.report(results, 1.6, "start", 1.0, "4,5", ["A line of the bias_stress bench."])
+    assert filled.startswith(plain.rstrip("\n"))
+    assert filled.endswith("## Transient forward bias\n\nA line of the bias_stress bench.\n")
+
+
 # the klayout-pex netlist
 
 def test_the_segment_has_its_bias_ports_and_every_body_on_its_bias_net(segment_netlist):
