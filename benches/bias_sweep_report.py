@@ -140,10 +140,10 @@ def report(results, limit, started, seconds, cores, forward=None):
              f"the last point within both limits and {PAST} steps further, so that the marks show where each limit "
              "lies.", "",
              f"Two limits are marked. The specification's {limit:g} V between any two terminals is taken here as the "
-             "largest static voltage between any two of VSS, VDD, VPW and VNW. The specification's static forward bias "
-             f"of {FORWARD_V:g} V is taken as VPW above VSS or VDD above VNW. A point past either limit names it in the "
+             "largest static voltage between any two of VSS, VDD, VPW and VNW. The specification's limit of "
+             f"{FORWARD_V:g} V on static forward bias is taken as VPW above VSS or VDD above VNW. A point past either limit names it in the "
              "last column. Both limits are judged here on the static levels only. Output overshoot and stack nodes add "
-             "to both in transients, and the bias_stress bench takes those.", "",
+             "to both in transients, which the bias_stress bench measures.", "",
              f"This run started at {started} UTC from commit {commit()}, took {seconds:.0f} s with at most {WORKERS} "
              f"ngspice runs at once on cores {cores}, and was written by make sweep.", ""]
 
