@@ -90,7 +90,7 @@ def out_of_order(values, kind):
 @pytest.mark.parametrize("first", ["rise", "fall"], ids=["rise first", "fall first"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("kind", ["rises", "flat", "swapped"])
-def test_one_step_out_of_order_on_either_edge_breaks_monotonic(edge, kind, first):
+def test_a_step_that_does_not_fall_breaks_monotonic_on_either_edge(edge, kind, first):
     fine = {"rise": falling(220.0, 2.0), "fall": falling(200.0, 1.0)}
     fine[edge] = out_of_order(fine[edge], kind)
     delays = {name: fine[name] for name in (first, "fall" if first == "rise" else "rise")}
