@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bias_sweep  # noqa: E402
 from bias_sweep import EDGES, ROOT, SEGMENT_NETLIST, STEP_V  # noqa: E402
 from chirb.characterise import CharacteriseError, Corner, corners, header  # noqa: E402
+from chirb import characterise, stress  # noqa: E402
 from chirb.stress import stress_limit  # noqa: E402
 
 OUT = ROOT / "build" / "sweep"
@@ -167,6 +168,30 @@ def report(results, limit, started, seconds, cores, forward=None):
     return "\n".join(lines)
 
 
+def transient_forward(out):
+    """The bias_stress bench's largest transient forward bias of each logic cell, as the report's lines."""
+    nominal = next(c for c in corners() if c.name.endswith("_nominal"))
+    cells = characterise.LOGIC_CELLS + characterise.FLIPFLOPS
+    extracted = ROOT / "build" / "extracted"
+    netlists = [extracted / f"{name}.spice" for name in dict.fromkeys(["INV_X1", *cells])]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    if missing:
+        raise CharacteriseError(f"{', '.join(missing)} missing; make extract writes them")
+    found = stress.run(header(nominal), netlists, out, cells, WORKERS)
+    lines = [f"The bias_stress bench (chirb/stress.py) switches every logic cell under the kit's slow, typical and fast "
+             f"models at 1.08, 1.20 and 1.32 V at every published bias point, as the sign-off runs it. The table gives "
+             f"the largest forward bias that any drain or source junction of the cell, its drivers or its loads "
+             f"reaches in transients (VPW above an NMOS node, a PMOS node above VNW), beside the static limit of "
+             f"{FORWARD_V:g} V. At speed-up the static forward bias is already {FORWARD_V:g} V, so the "
+             "transient adds what an output overshoot or a floating node brings.", "",
+             "| cell | largest transient forward bias (V) | over the static limit by (V) | where |", "|---|---|---|---|"]
+    for name, result in found.items():
+        worst = result.forward
+        lines.append(f"| {name} | {worst.volts:.3f} | {max(0.0, worst.volts - FORWARD_V):.3f} | "
+                     f"{worst.describe_junction()} |")
+    return lines
+
+
 def main():
     if not SEGMENT_NETLIST.is_file():
         print(f"bias_sweep_report: {SEGMENT_NETLIST} is missing; make kpex writes it", file=sys.stderr)
@@ -183,8 +208,9 @@ def main():
                     for c in selected for kind in SWEEPS}
             results = [(c, {kind: (plans[c.name, kind], jobs[c.name, kind].result()) for kind in SWEEPS})
                        for c in selected]
+        forward = transient_forward(OUT / "stress")
         seconds = (datetime.datetime.now() - clock).total_seconds()
-        text = report(results, limit, started, seconds, cores)
+        text = report(results, limit, started, seconds, cores, forward)
     except (CharacteriseError, OSError, ValueError) as error:
         print(f"bias_sweep_report: {error}", file=sys.stderr)
         return 1

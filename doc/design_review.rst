@@ -23,11 +23,11 @@ First findings
      - 5 by 5 delay tables, 3 by 3 constraint tables, one ngspice thread and one core per worker
      - ``test_characterise.py::test_deck_holds_every_load_on_one_thread`` holds each deck to one copy of the cell per load and one ngspice thread; the time of one corner and bias point on two cores is given in the README's build section; the constraint tables come with DFFR_X1
    * - 4
-     - the bias points move VPW alone, VNW stays at VDD
-     - the locked corners hold VNW at VDD at every bias point, and the sign-off's arcs check simulates each of the six Liberty files at its own bias; ``test_liberty.py::test_nmos_edge_falls_from_slowdown_to_speedup`` holds the NMOS-pulled edge of INV_X1 and NAND2_X1 at every table point in the order slow-down, nominal, speed-up, and ``test_clock_buffer_delay_falls_from_slowdown_to_speedup`` both edges of CLKBUF_X4 (a listed miss at the slowest input slew); the bias_sweep bench moves VPW alone with VNW at the supply, and the clock_branches bench simulates the routed clock tree at each bias point of typ against OpenSTA with that point's Liberty (reports/block.md)
+     - the bias points moved VPW alone with VNW at VDD; finding 16 replaced this with a trim domain that moves both wells
+     - as for finding 16
    * - 5
-     - slow-down at VPW = -0.25 V, sweeps clipped to 1.6 V across any device
-     - the sign-off's bias_stress bench (chirb/stress.py), with ``test_bias_stress.py::test_slowdown_at_minus_0v30_is_reported_at_the_fast_supply`` (1.62 V at 1.32 V, simulated) and ``test_just_under_the_limit_passes_and_just_over_fails``; it finds 1.78 V in transients, so bias_stress stays open in signoff/pending
+     - slow-down at VPW = -0.25 V and sweeps clipped to 1.6 V across any device; finding 17 replaced the slow-down point with 0.05 V of reverse bias on both wells
+     - as for finding 17
    * - 6
      - every constraint at a 10 % push-out of CLK to Q
      - ``test_sequential.py::test_clock_to_output_at_the_stated_constraint`` simulates CLK to Q of DFFR_X1 at the stated setup and hold of one table point and holds it within the 10 % push-out of its value far from the clock; ``test_push_out_limit`` holds the judgement just inside and just past 10 %; ``test_setup_against_a_plain_sweep`` compares one setup with a plain sweep of the data edge; the delay measurement is held to the hand calculation by ``test_characterise.py::test_rc_delay_and_slew_against_hand_calculation`` (0.69 RC and ln 4 RC, with unequal rise and fall resistances so that a swapped edge fails); the sign-off's arcs check simulates each constraint of DFFR_X1 at one table point at all six corner and bias points
@@ -88,3 +88,40 @@ Removal of RESET_B
 
 The edge that the bias rows measure
    The bias_sweep bench follows this rule: it measures both edges, prints monotonic = 1 only where both fall at every step, and reports the smaller range; ``test_bias_sweep.py::test_the_smaller_range_of_the_two_edges_is_reported`` and ``test_a_step_that_does_not_fall_breaks_monotonic_on_either_edge`` hold it. On the chain of INV_X1 and CLKBUF_X4 the falling input edge changes by 5.66 % at typ, under the specification's 8 %, and bias_range stays open in signoff/pending. VPW moves the NMOS alone, so a chain's two input edges change by different amounts. On a chain of three INV_X1 stages (the netlist of ``signoff extract``, typ, 1.2 V, 25 C, run by ``studies/bias_edges/run.sh``) the rising input edge changed by 12.4 % of nominal from VPW = -0.25 V to +0.3 V and the falling edge by 9.5 %. The case holds in kind: the edges differ, and a bench that measured only the rising edge would report the larger range. In this chain both edges stay above the specification's 8 %, so the size that the case computed (9.3 % against 4.7 %) was not seen. Rule for the bias_sweep bench: its chain is fixed as INV_X1 followed by CLKBUF_X4, it measures both input edges, reports the smaller range, and reports ``monotonic = 1`` only where both edges fall strictly at every VPW step.
+
+Findings on the central cells in a block
+----------------------------------------
+
+The third reading studied the bias rows on the klayout-pex chain and the extracted cells, simulated the flip-flop against sg13g2_dfrbp_1, and placed a small design from outside the project on the platform. "Not built yet" names the part of the library that will carry the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - #
+     - fix
+     - covered by
+   * - 16
+     - a trim domain moves both wells: speed-up VPW +0.3 V with VNW at VDD - 0.3 V, slow-down VPW -0.05 V with VNW at VDD + 0.05 V
+     - the locked corners carry both wells at each bias point, and the sign-off's arcs check simulates each of the six Liberty files at its own wells; the sign-off's bias_sweep bench (benches/bias_sweep.py) steps the trim path with VNW = VDD - VPW at typ and slow and reports the smaller edge's range; ``test_bias_sweep.py::test_the_trim_path_moves_both_wells`` and ``test_the_deck_sets_both_wells_at_every_point`` hold the deck to it; ``test_liberty.py::test_delay_falls_from_slowdown_to_speedup`` holds both edges of every logic cell at every table point in the order slow-down, nominal, speed-up
+   * - 17
+     - slow-down reverse bias of 0.05 V; the bias_stress bench runs the slow, typical and fast models at 1.08, 1.20 and 1.32 V against every bias point; NAND2_X1's stack node is mended in its circuit
+     - the sign-off's bias_stress bench (chirb/stress.py), with ``test_bias_stress.py::test_every_process_and_supply_meets_every_published_point``, ``test_every_process_runs_its_own_models_at_its_own_temperature`` (each deck read back for its model section and temperature) and ``test_just_under_the_limit_passes_and_just_over_fails`` (1.599 and 1.601 V); DFFR_X1's slave keeper is not built yet (the redesign of DFFR_X1), so the row stays open in signoff/pending with its figure
+   * - 18
+     - DFFR_X1 with D buffered, clock drivers sized for their wiring, Q and QN buffered, and a slave keeper with no floating node
+     - not built yet (the redesign of DFFR_X1)
+   * - 19
+     - BUF_X2, TIEHI and TIELO first among the rest of the core, and the usual steps of OpenROAD-flow-scripts in the platform
+     - not built yet (the cells and platform steps that OpenROAD needs)
+   * - 20
+     - one flip-flop per deck, and constraint searches that start from the neighbouring point and step on the measured CLK to Q
+     - not built yet (the flip-flop characterisation within its budget); signoff/pending holds the characterisation time over its budget
+   * - 21
+     - the gap between two domains holds no row sites, and a check of the routed block finds each domain's nBuLay as its own region
+     - not built yet (the two-domain block)
+   * - 22
+     - 0.3 V is the static forward-bias limit; the bias_stress bench also reports the largest transient forward bias of any junction with its cell, node and point
+     - the bias_stress bench prints max_forward_v per cell and overall; ``test_bias_stress.py::test_largest_forward_bias_is_picked_from_two_devices_in_either_order`` and ``test_forward_bias_on_a_node_is_taken_at_the_larger_of_two_points`` test the choice of the worst, and ``test_forward_bias_of_the_nand_stack_node_at_speedup`` simulates NAND2_X1 at typ speed-up against a bound that a reversed sense breaks; reports/bias_sweep.md gives the figure beside the static limit
+   * - 23
+     - the two listed misses of CLKBUF_X4's bias order are dropped with the rebuilt Liberty
+     - the order tests of ``test_liberty.py`` themselves, now run without a listed miss

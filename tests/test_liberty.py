@@ -23,18 +23,12 @@ def out_of_order(base, name, pin, kind):
     return [point for point in points if not point[2] > point[3] > point[4]]
 
 
+# a trim domain moves both wells, so both edges of every logic cell fall from slow-down to speed-up
 @pytest.mark.parametrize("base", BASES)
-def test_clock_buffer_delay_falls_from_slowdown_to_speedup(base):
-    for kind in ("cell_rise", "cell_fall"):
-        assert out_of_order(base, "CLKBUF_X4", "A", kind) == [], kind
-
-
-# VPW moves the NMOS alone, so the edge that a single stage's NMOS pulls is held to the order;
-# its PMOS edge moves by a fraction of a per cent either way
-@pytest.mark.parametrize("base", BASES)
-@pytest.mark.parametrize("name, pin", [("INV_X1", "A"), ("NAND2_X1", "A1"), ("NAND2_X1", "A2")])
-def test_nmos_edge_falls_from_slowdown_to_speedup(base, name, pin):
-    assert out_of_order(base, name, pin, "cell_fall") == []
+@pytest.mark.parametrize("name, pin", [("INV_X1", "A"), ("NAND2_X1", "A1"), ("NAND2_X1", "A2"), ("CLKBUF_X4", "A")])
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+def test_delay_falls_from_slowdown_to_speedup(base, name, pin, kind):
+    assert out_of_order(base, name, pin, kind) == []
 
 
 def test_order_check_finds_a_swapped_file(monkeypatch):
@@ -55,7 +49,7 @@ def test_specify_delays_come_from_the_typical_nominal_tables():
                 assert stated == pytest.approx(liberty.timing_table(nominal, name, "Y", pin, kind)[2][2][2], abs=1e-4)
 
 
-# VPW moves a gate's capacitance through the channel charge alone: under 1 % between the bias points
+# the wells move a gate's capacitance through the channel charge alone: under 1 % between the bias points
 # of the committed files, so a pin that moves by more than 5 % is a wrong figure
 BIAS_CAPACITANCE_PCT = 5
 
