@@ -6,7 +6,7 @@ Three sweeps are run at each corner in steps of 0.05 V. The trim path moves both
 
 Two limits are marked. The specification's 1.6 V between any two terminals is taken here as the largest static voltage between any two of VSS, VDD, VPW and VNW. The specification's limit of 0.3 V on static forward bias is taken as VPW above VSS or VDD above VNW. A point past either limit names it in the last column. Both limits are judged here on the static levels only. Output overshoot and stack nodes add to both in transients, which the bias_stress bench measures.
 
-This run started at 2026-12-20 04:20 UTC from commit f98665f with uncommitted changes, took 158 s with at most 2 ngspice runs at once on cores 4,5, and was written by make sweep.
+This run started at 2026-12-20 04:49 UTC from commit cf43b51, took 294 s with at most 2 ngspice runs at once on cores 2,3, and was written by make sweep.
 
 ## Summary
 
@@ -210,3 +210,14 @@ VDD 1.32 V, -40 C, models mos_ff.
 | +0.00 | 1.57 | 137.7 | 134.2 | 101.9 | 106.4 | -0.129 | 1.57 | 0.00 |  |
 | +0.00 | 1.62 | 138.3 | 135.7 | 102.3 | 107.6 | -0.129 | 1.62 | 0.00 | **stress** |
 | +0.00 | 1.67 | 138.8 | 137.3 | 102.7 | 108.8 | -0.129 | 1.67 | 0.00 | **stress** |
+
+## Transient forward bias
+
+The bias_stress bench (chirb/stress.py) switches every logic cell under the kit's slow, typical and fast models at 1.08, 1.20 and 1.32 V at every published bias point, as the sign-off runs it. The table gives the largest forward bias that any drain or source junction of the cell, its drivers or its loads reaches in transients (VPW above an NMOS node, a PMOS node above VNW), beside the static limit of 0.3 V. At speed-up the static forward bias is already 0.3 V, so the transient adds what an output overshoot or a floating node brings.
+
+| cell | largest transient forward bias (V) | over the static limit by (V) | where |
+|---|---|---|---|
+| INV_X1 | 0.404 | 0.104 | node load_inv_x1_y (X1 drain) above vnw, X1 of INV_X1 in xload_inv_x1_y, load on INV_X1/Y, mos_ff at -40 C, VDD 1.20 V, speedup and high end of the trim path (VPW +0.30 V, VNW 0.90 V) |
+| NAND2_X1 | 0.501 | 0.201 | node xnand2_x1.n1 (X2 drain) below vpw, X2 of NAND2_X1 in xnand2_x1, the cell under test, mos_ff at -40 C, VDD 1.32 V, speedup and high end of the trim path (VPW +0.30 V, VNW 1.02 V) |
+| CLKBUF_X4 | 0.431 | 0.131 | node load_clkbuf_x4_y (X1 drain) above vnw, X1 of INV_X1 in xload_clkbuf_x4_y, load on CLKBUF_X4/Y, mos_ff at -40 C, VDD 1.32 V, speedup and high end of the trim path (VPW +0.30 V, VNW 1.02 V) |
+| DFFR_X1 | 0.702 | 0.402 | node xdffr_x1.sn10 (X21 drain) below vpw, X21 of DFFR_X1 in xdffr_x1, the cell under test, mos_ff at -40 C, VDD 1.32 V, speedup and high end of the trim path (VPW +0.30 V, VNW 1.02 V) |
