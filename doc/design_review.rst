@@ -87,7 +87,7 @@ Removal of RESET_B
    In a correct removal Q stays reset, so there is no CLK to Q edge to push out by 10 %, and a bisection on push-out would return the recovery edge with its sign changed. Rule for the sequential characterisation: removal is the earliest release of RESET_B after CLK for which Q and both internal latches stay reset, within a stated glitch limit and margin. Setup, hold and recovery keep the 10 % push-out. DFFR_X1's removal is taken so, with the glitch limit and margin in spec/characterisation.toml. ``test_sequential.py::test_latches_stay_cleared_at_the_stated_removal`` simulates the stated removal plus its margin and finds Q and both latch nodes within the glitch limit, and ``test_removal_glitch_limit`` holds the judgement just inside and just past that limit.
 
 The edge that the bias rows measure
-   The bias_sweep bench follows this rule: it measures both edges, prints monotonic = 1 only where both fall at every step, and reports the smaller range; ``test_bias_sweep.py::test_the_smaller_range_of_the_two_edges_is_reported`` and ``test_a_step_that_does_not_fall_breaks_monotonic_on_either_edge`` hold it. On the chain of INV_X1 and CLKBUF_X4 the falling input edge changes by 5.66 % at typ, under the specification's 8 %, and bias_range stays open in signoff/pending. VPW moves the NMOS alone, so a chain's two input edges change by different amounts. On a chain of three INV_X1 stages (the netlist of ``signoff extract``, typ, 1.2 V, 25 C, run by ``studies/bias_edges/run.sh``) the rising input edge changed by 12.4 % of nominal from VPW = -0.25 V to +0.3 V and the falling edge by 9.5 %. The case holds in kind: the edges differ, and a bench that measured only the rising edge would report the larger range. In this chain both edges stay above the specification's 8 %, so the size that the case computed (9.3 % against 4.7 %) was not seen. Rule for the bias_sweep bench: its chain is fixed as INV_X1 followed by CLKBUF_X4, it measures both input edges, reports the smaller range, and reports ``monotonic = 1`` only where both edges fall strictly at every VPW step.
+   The bias_sweep bench follows this rule: it measures both edges, prints monotonic = 1 only where both fall at every step, and reports the smaller range; ``test_bias_sweep.py::test_the_smaller_range_of_the_two_edges_is_reported`` and ``test_a_step_that_does_not_fall_breaks_monotonic_on_either_edge`` hold it. With VPW moved alone, the falling input edge of the chain of INV_X1 and CLKBUF_X4 changed by 5.66 % at typ, under the specification's 8 %, because VPW moves the NMOS alone and a chain's two input edges then change by different amounts. Along the trim path, where both wells move, the smaller edge changes by 11.90 % at typ and 12.94 % at slow (the rising input edge at both; reports/bias_sweep.md, make sweep on commit cf43b51), and bias_range is met. On a chain of three INV_X1 stages (the netlist of ``signoff extract``, typ, 1.2 V, 25 C, run by ``studies/bias_edges/run.sh``) the rising input edge changed by 12.4 % of nominal from VPW = -0.25 V to +0.3 V and the falling edge by 9.5 %. The case holds in kind: the edges differ, and a bench that measured only the rising edge would report the larger range. In this chain both edges stay above the specification's 8 %, so the size that the case computed (9.3 % against 4.7 %) was not seen. Rule for the bias_sweep bench: its chain is fixed as INV_X1 followed by CLKBUF_X4, it measures both input edges, reports the smaller range, and reports ``monotonic = 1`` only where both edges fall strictly at every VPW step.
 
 Findings on the central cells in a block
 ----------------------------------------

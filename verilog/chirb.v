@@ -16,8 +16,8 @@ module NAND2_X1 (A1, A2, Y);
   output Y;
   assign Y = ~(A1 & A2);
   specify
-    (A1 => Y) = (0.1886, 0.2525);
-    (A2 => Y) = (0.1859, 0.2555);
+    (A1 => Y) = (0.1898, 0.2555);
+    (A2 => Y) = (0.1872, 0.2570);
   endspecify
 endmodule
 

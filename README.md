@@ -86,6 +86,20 @@ The search settings (push-out, glitch limit, margins, resolution, bracket and co
 
 Each Liberty file has VDD, VSS, VNW and VPW as pg_pins (VNW of type nwell, VPW of type pwell) and a voltage_map with that point's bias. BIASTAP and ISOCAP are listed with their area and pg_pins only, as dont_use. verilog/chirb.v takes each specify delay from the typical nominal Liberty at the middle input slew and the middle load.
 
+## Bias benches
+
+Three benches of the sign-off produce the specification's rows that no Liberty figure gives. Each is a command bench, run once for each locked corner that its row names.
+
+| bench | row | what it runs |
+|---|---|---|
+| bias_sweep (benches/bias_sweep.py) | bias_monotonic, bias_range | INV_X1 then CLKBUF_X4 on the klayout-pex netlist of the bench segment, 80 ps input ramp, 100 fF, both input edges, along the trim path from the lowest to the highest published VPW in 0.05 V steps with VNW = VDD - VPW, and once at nominal on the netlists of `signoff extract` |
+| bias_stress (chirb/stress.py) | bias_stress | every logic cell switching under every input vector, each input driven and each output loaded by an INV_X1, under the kit's slow (125 C), typical (25 C) and fast (-40 C) models at 1.08, 1.20 and 1.32 V, at every published bias point and both ends of the trim path |
+| clock_branches (chirb/branches.py) | skew_arrival, skew_agreement | the earliest and latest clock branch of the routed block in ngspice against OpenSTA |
+
+bias_stress prints the largest voltage between two terminals of any device of each cell (max_terminal_v) and the largest transient forward bias of any drain or source junction (max_forward_v), each with its device, model, supply and bias point. The specification bounds the first. The second is reported beside the static forward-bias limit of 0.3 V in reports/bias_sweep.md, because an output overshoot or a floating node adds to the static forward bias of the speed-up point.
+
+NAND2_X1's stack node n1 carries a contact and a Metal1 plate that runs under the output's wiring. When both inputs fall together, n1 floats, and gate coupling pulls it below ground; the plate's 0.27 fF to Y lets the output's rise pull it back up. This cut NAND2_X1's largest terminal voltage from 1.682 V to 1.536 V (ff, 1.32 V, slow-down) and its transient forward bias at speed-up from 0.590 to 0.501 V, at no area, 6 % more capacitance on A2 and under 1.2 % more delay at the middle of the tables (typ nominal, characteriser on the extracted netlist, commit a8af3b8, cores 2 and 3).
+
 ## Steps written in klayout.db
 
 | step | why PDKMaster or flexcell does not do it |

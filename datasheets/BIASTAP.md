@@ -13,10 +13,10 @@ The cell's area is 3.226 um2.
 | VNW | nwell |  |
 | VPW | pwell |  |
 
-| bias point | leakage (pW) |
-|---|---|
-| nominal | 0.0 |
-| speed-up | 0.0 |
-| slow-down | 0.0 |
+| bias point | VPW (V) | VNW (V) | leakage (pW) |
+|---|---|---|---|
+| nominal | 0 | 1.2 | 0.0 |
+| speed-up | 0.3 | 0.9 | 0.0 |
+| slow-down | -0.05 | 1.25 | 0.0 |
 
 The cell has no timing.

@@ -15,17 +15,17 @@ The cell's area is 12.9 um2.
 | VNW | nwell |  |
 | VPW | pwell |  |
 
-| bias point | leakage (pW) |
-|---|---|
-| nominal | 250.1 |
-| speed-up | 370.5 |
-| slow-down | 229.3 |
+| bias point | VPW (V) | VNW (V) | leakage (pW) |
+|---|---|---|---|
+| nominal | 0 | 1.2 | 250.1 |
+| speed-up | 0.3 | 0.9 | 959.0 |
+| slow-down | -0.05 | 1.25 | 215.2 |
 
 Delays at the middle input slew and load of the tables:
 
 | arc | nominal | speed-up | slow-down |
 |---|---|---|---|
-| A to Y, cell_fall | 234.7 ps | 225.4 ps | 242.7 ps |
-| A to Y, cell_rise | 235.7 ps | 220.3 ps | 246.8 ps |
+| A to Y, cell_fall | 234.7 ps | 208.4 ps | 238.9 ps |
+| A to Y, cell_rise | 235.7 ps | 212.1 ps | 239.5 ps |
 
 Against sg13g2_buf_4 at typ, nominal bias: FO4 delay rise 101.9 ps (102.7 ps), fall 103.0 ps (92.6 ps), area 12.90 um2 (14.52 um2), leakage 250.1 pW (297.8 pW).

@@ -18,19 +18,19 @@ The cell's area is 48.38 um2.
 | VNW | nwell |  |
 | VPW | pwell |  |
 
-| bias point | leakage (pW) |
-|---|---|
-| nominal | 306.6 |
-| speed-up | 449.5 |
-| slow-down | 283.0 |
+| bias point | VPW (V) | VNW (V) | leakage (pW) |
+|---|---|---|---|
+| nominal | 0 | 1.2 | 306.6 |
+| speed-up | 0.3 | 0.9 | 1155.3 |
+| slow-down | -0.05 | 1.25 | 265.5 |
 
 Delays at the middle input slew and load of the tables:
 
 | arc | nominal | speed-up | slow-down |
 |---|---|---|---|
-| CLK to Q, cell_fall | 387.5 ps | 357.5 ps | 410.2 ps |
-| CLK to Q, cell_rise | 375.8 ps | 351.0 ps | 394.4 ps |
-| CLK to QN, cell_fall | 440.1 ps | 405.0 ps | 467.1 ps |
-| CLK to QN, cell_rise | 423.3 ps | 396.7 ps | 443.0 ps |
+| CLK to Q, cell_fall | 387.5 ps | 344.3 ps | 394.6 ps |
+| CLK to Q, cell_rise | 375.8 ps | 333.0 ps | 382.8 ps |
+| CLK to QN, cell_fall | 440.1 ps | 389.7 ps | 448.3 ps |
+| CLK to QN, cell_rise | 423.3 ps | 374.2 ps | 431.3 ps |
 
 Against sg13g2_dfrbp_1 at typ, nominal bias: FO4 delay rise 324.8 ps (209.0 ps), fall 339.7 ps (204.2 ps), area 48.38 um2 (52.62 um2), leakage 306.6 pW (470.2 pW).

@@ -15,17 +15,17 @@ The cell's area is 4.838 um2.
 | VNW | nwell |  |
 | VPW | pwell |  |
 
-| bias point | leakage (pW) |
-|---|---|
-| nominal | 43.0 |
-| speed-up | 67.1 |
-| slow-down | 38.9 |
+| bias point | VPW (V) | VNW (V) | leakage (pW) |
+|---|---|---|---|
+| nominal | 0 | 1.2 | 43.0 |
+| speed-up | 0.3 | 0.9 | 184.8 |
+| slow-down | -0.05 | 1.25 | 36.0 |
 
 Delays at the middle input slew and load of the tables:
 
 | arc | nominal | speed-up | slow-down |
 |---|---|---|---|
-| A to Y, cell_fall | 195.5 ps | 179.4 ps | 206.9 ps |
-| A to Y, cell_rise | 183.6 ps | 184.0 ps | 183.5 ps |
+| A to Y, cell_fall | 195.5 ps | 180.0 ps | 197.9 ps |
+| A to Y, cell_rise | 183.6 ps | 166.2 ps | 186.3 ps |
 
 Against sg13g2_inv_1 at typ, nominal bias: FO4 delay rise 73.5 ps (77.7 ps), fall 77.7 ps (71.1 ps), area 4.84 um2 (5.44 um2), leakage 43.0 pW (45.8 pW).

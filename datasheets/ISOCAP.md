@@ -12,10 +12,10 @@ The cell's area is 4.838 um2.
 | VSS | primary_ground |  |
 | VNW | nwell |  |
 
-| bias point | leakage (pW) |
-|---|---|
-| nominal | 0.0 |
-| speed-up | 0.0 |
-| slow-down | 0.0 |
+| bias point | VPW (V) | VNW (V) | leakage (pW) |
+|---|---|---|---|
+| nominal | 0 | 1.2 | 0.0 |
+| speed-up | 0.3 | 0.9 | 0.0 |
+| slow-down | -0.05 | 1.25 | 0.0 |
 
 The cell has no timing.

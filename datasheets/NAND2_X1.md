@@ -8,27 +8,27 @@ The cell's area is 6.451 um2.
 
 | pin | direction or type | capacitance (fF) |
 |---|---|---|
-| A1 | input | 2.74 |
-| A2 | input | 2.83 |
+| A1 | input | 2.75 |
+| A2 | input | 3.01 |
 | Y | output |  |
 | VDD | primary_power |  |
 | VSS | primary_ground |  |
 | VNW | nwell |  |
 | VPW | pwell |  |
 
-| bias point | leakage (pW) |
-|---|---|
-| nominal | 52.6 |
-| speed-up | 79.0 |
-| slow-down | 48.2 |
+| bias point | VPW (V) | VNW (V) | leakage (pW) |
+|---|---|---|---|
+| nominal | 0 | 1.2 | 52.6 |
+| speed-up | 0.3 | 0.9 | 197.0 |
+| slow-down | -0.05 | 1.25 | 45.5 |
 
 Delays at the middle input slew and load of the tables:
 
 | arc | nominal | speed-up | slow-down |
 |---|---|---|---|
-| A1 to Y, cell_fall | 252.5 ps | 226.4 ps | 273.3 ps |
-| A1 to Y, cell_rise | 188.6 ps | 189.0 ps | 188.3 ps |
-| A2 to Y, cell_fall | 255.5 ps | 232.3 ps | 274.2 ps |
-| A2 to Y, cell_rise | 185.9 ps | 186.2 ps | 185.8 ps |
+| A1 to Y, cell_fall | 255.5 ps | 229.5 ps | 259.7 ps |
+| A1 to Y, cell_rise | 189.8 ps | 172.3 ps | 192.4 ps |
+| A2 to Y, cell_fall | 257.0 ps | 234.4 ps | 260.8 ps |
+| A2 to Y, cell_rise | 187.2 ps | 169.6 ps | 189.8 ps |
 
-Against sg13g2_nand2_1 at typ, nominal bias: FO4 delay rise 77.0 ps (82.8 ps), fall 113.6 ps (103.1 ps), area 6.45 um2 (7.26 um2), leakage 52.6 pW (55.5 pW).
+Against sg13g2_nand2_1 at typ, nominal bias: FO4 delay rise 78.0 ps (82.8 ps), fall 116.6 ps (103.1 ps), area 6.45 um2 (7.26 um2), leakage 52.6 pW (55.5 pW).
