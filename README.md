@@ -122,5 +122,6 @@ NAND2_X1's stack node n1 carries a contact and a Metal1 plate that runs under th
 | `.ci/run` on a clean clone beside the project under `taskset -c 0,1`, with DFFR_X1, helpers' runs on other cores | 05b0bb6 | 2 | 1609 s, of which characterisation 1355 s (200 to 253 s a point) and `signoff run` 146 s |
 | `make block` (flow/block/run.sh) under `taskset -c 2,3`, a CI run on two other cores | e07cf60 | 2 | 38 s |
 | `.ci/run` on a clean clone beside the project under `taskset -c 0,1`, with the block, the benches, the kit comparison and the datasheets, light work on other cores | 12f2fbe | 2 | 2441 s, of which characterisation 1518 s (230 to 282 s a point), pytest 122 s and `signoff run` 662 s |
+| the same at the bias points on both wells, with bias_stress over every process, helpers' runs on the other six cores | 587b432 | 2 | 3260 s, of which characterisation 2503 s (383 to 444 s a point), pytest 168 s and `signoff run` 390 s |
 
-The six points of the three logic cells take about a fifth of the time they took at a 2 ps step. With DFFR_X1 the six points take 1355 s on two cores, over the 20 minutes that the Continuous integration section of the Chirb architecture gives characterisation, because each of the flip-flop's constraint and pulse-width searches runs about ten decks in turn; signoff/pending holds the overrun. Every CI run rebuilds the six Liberty files, and the sign-off's rebuilt check compares them with the committed ones.
+The six points of the three logic cells take about a fifth of the time they took at a 2 ps step. With DFFR_X1 the six points took 1355 s on two cores on commit 05b0bb6 and 2503 s on 587b432 (other cores loaded), over the 20 minutes that the Continuous integration section of the Chirb architecture gives characterisation, because each of the flip-flop's constraint and pulse-width searches runs about ten decks in turn; signoff/pending holds the overrun. Every CI run rebuilds the six Liberty files, and the sign-off's rebuilt check compares them with the committed ones.
