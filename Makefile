@@ -9,7 +9,7 @@ GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 SOURCES := $(wildcard chirb/*.py) spec/template.toml
 
 CORNERS := $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/chirb.limits.toml", "rb"))["corner"]))')
-CHARACTERISER := chirb/characterise.py chirb/sequential.py chirb/liberty.py spec/characterisation.toml signoff/chirb.limits.toml
+CHARACTERISER := chirb/runs.py chirb/logic.py chirb/sequential.py chirb/search.py chirb/characterise.py chirb/liberty.py spec/characterisation.toml signoff/chirb.limits.toml
 
 .PHONY: all venv cells lef extract kpex lib verilog datasheets block compare signoff sweep test pytest clean
 
@@ -77,7 +77,7 @@ kpex: build/kpex/SEGMENT.spice
 
 # not part of make test: the fast corner and the wider sweeps take a few minutes
 sweep: build/kpex/SEGMENT.spice
-	$(PY) benches/bias_sweep_report.py
+	$(PY) -m chirb.benches.bias_sweep_report
 
 # the kit cells of cells/*/cell.toml, extracted as the project's cells are, and one bench for both
 build/extracted/kit.done: signoff/compare.toml

@@ -13,10 +13,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import build, characterise, lef, sequential
-from .characterise import CharacteriseError
+from . import build, lef, logic, runs, sequential
+from .runs import CharacteriseError
 
-ROOT = characterise.ROOT
+ROOT = runs.ROOT
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 KIT_LEF = KIT / "lef" / "sg13g2_stdcell.lef"
 KIT_CDL = KIT / "cdl" / "sg13g2_stdcell.cdl"
@@ -81,11 +81,11 @@ def load_kit_cell(name, drive, netlists):
         raise CompareError(f"{netlist}: no extracted netlist; run signoff extract {CONFIG}")
     ports = _subckt_ports(netlist, name)
     directions = _pin_directions(name)
-    width, height = characterise.lef_size(name, KIT_LEF)
+    width, height = runs.lef_size(name, KIT_LEF)
     inputs = tuple(p for p in ports if directions.get(p) == "I")
     outputs = tuple(p for p in ports if directions.get(p) == "O")
     function = kit_function(name) if len(outputs) == 1 else ""
-    return characterise.Cell(name, ports, inputs, outputs, function, drive, round(width * height, 6), netlist)
+    return runs.Cell(name, ports, inputs, outputs, function, drive, round(width * height, 6), netlist)
 
 
 # logic cells
@@ -96,15 +96,15 @@ def arc_bench(cell, corner, arc, config, folder):
     slew = config["slews_ns"][SLEW_INDEX]
     first = {}
     for n, side in enumerate(arc.sides):
-        values, _ = characterise.timing_run(cell, corner, arc, side, slew, [FIXED_LOAD_PF], config, Path(folder) / f"cin_side{n}")
+        values, _ = logic.timing_run(cell, corner, arc, side, slew, [FIXED_LOAD_PF], config, Path(folder) / f"cin_side{n}")
         first[n] = sum(abs(values[f"charge_{into}_0"]) for into in ("rise", "fall")) / 2 / corner.vdd * 1e12
     cin = max(first.values())
     loads = [FANOUT * cin, FIXED_LOAD_PF]
     found = {"cin": cin, "fo4": loads[0]}
     for n, side in enumerate(arc.sides):
         run = Path(folder) / f"side{n}"
-        values, windows = characterise.timing_run(cell, corner, arc, side, slew, loads, config, run)
-        keep_slowest(found, characterise.run_figures(values, windows, corner, arc, loads, run))
+        values, windows = logic.timing_run(cell, corner, arc, side, slew, loads, config, run)
+        keep_slowest(found, logic.run_figures(values, windows, corner, arc, loads, run))
     return found
 
 
@@ -119,14 +119,14 @@ def keep_slowest(found, figures):
 def logic_figures(cell, corner, config, folder, pool):
     """Future-backed figures of every arc and the leakage of one cell at one corner."""
     arcs = {arc.pin: pool.submit(arc_bench, cell, corner, arc, config, Path(folder) / f"{cell.name}_{arc.pin}")
-            for arc in characterise.arcs(cell)}
-    leakage = characterise.characterise_leakage(cell, corner, folder, pool)
+            for arc in logic.arcs(cell)}
+    leakage = logic.characterise_leakage(cell, corner, folder, pool)
     return arcs, leakage
 
 
 def logic_result(cell, corner, started):
     arcs, (leakage, vectors) = started
-    states = characterise.leakage_states(cell, corner, leakage.result(), vectors)
+    states = logic.leakage_states(cell, corner, leakage.result(), vectors)
     result = {"area": cell.area, "leakage_pw": sum(watts for _, watts in states) / len(states) * 1e12, "arcs": {}}
     for pin, future in arcs.items():
         found = future.result()
@@ -210,30 +210,30 @@ def finish(cell, flop, corner, started):
 
 def compare(names, netlists, out, workers, config):
     """{cell: {"kit": name, "points": {point: result}, "kit_result": result}}, every run in one pool."""
-    corners = {corner.name: corner for corner in characterise.corners()}
+    corners = {corner.name: corner for corner in runs.corners()}
     missing = [point for point in POINTS if point not in corners]
     if missing:
-        raise CompareError(f"{characterise.LIMITS}: no corner {missing}")
+        raise CompareError(f"{runs.LIMITS}: no corner {missing}")
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         try:
             for name in names:
                 kit_name = kit_cell_of(name)
-                is_flop = name in characterise.FLIPFLOPS
-                own = sequential.load(name, netlists).cell if is_flop else characterise.load_cell(name, netlists)
+                is_flop = name in runs.FLIPFLOPS
+                own = sequential.load(name, netlists).cell if is_flop else runs.load_cell(name, netlists)
                 if not own.netlist.is_file():
                     raise CompareError(f"{own.netlist}: no extracted netlist; run make extract")
                 kit = load_kit_cell(kit_name, own.drive, netlists)
                 own_flop = sequential.load(name, netlists) if is_flop else None
                 kit_flop = kit_flipflop(kit) if is_flop else None
-                runs = {point: start(own, own_flop, corners[point], config, Path(out) / point, pool) for point in POINTS}
-                runs["kit"] = start(kit, kit_flop, corners[POINTS[0]], config, Path(out) / "kit", pool)
-                jobs[name] = (own, own_flop, kit, kit_flop, runs)
+                started = {point: start(own, own_flop, corners[point], config, Path(out) / point, pool) for point in POINTS}
+                started["kit"] = start(kit, kit_flop, corners[POINTS[0]], config, Path(out) / "kit", pool)
+                jobs[name] = (own, own_flop, kit, kit_flop, started)
             results = {}
-            for name, (own, own_flop, kit, kit_flop, runs) in jobs.items():
+            for name, (own, own_flop, kit, kit_flop, started) in jobs.items():
                 results[name] = {"kit": kit.name, "kit_pins": _pin_map(own, kit),
-                                 "points": {point: finish(own, own_flop, corners[point], runs[point]) for point in POINTS},
-                                 "kit_result": finish(kit, kit_flop, corners[POINTS[0]], runs["kit"])}
+                                 "points": {point: finish(own, own_flop, corners[point], started[point]) for point in POINTS},
+                                 "kit_result": finish(kit, kit_flop, corners[POINTS[0]], started["kit"])}
         except CharacteriseError:
             pool.shutdown(cancel_futures=True)
             raise
@@ -288,7 +288,7 @@ def _commit():
 
 def bias_points():
     """The wells of each compared point in words, from the locked corners."""
-    corners = {corner.name: corner for corner in characterise.corners()}
+    corners = {corner.name: corner for corner in runs.corners()}
     words = []
     for point in POINTS:
         corner = corners[point]
@@ -298,7 +298,7 @@ def bias_points():
 
 
 def report(results, command, seconds, workers):
-    config = characterise.settings()
+    config = runs.settings()
     slew = config["slews_ns"][SLEW_INDEX]
     lines = ["# Kit comparison", "",
              "Each Chirb cell is set against the nearest cell of the kit's sg13g2_stdcell. Both netlists are written by "
@@ -343,7 +343,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     began = time.time()
     try:
-        config = characterise.settings()
+        config = runs.settings()
         results = compare(args.cells, args.netlists, args.runs, args.workers, config)
     except (CharacteriseError, lef.LefError, OSError) as error:
         print(f"chirb.compare: {error}", file=sys.stderr)
@@ -359,5 +359,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    from chirb import compare
-    sys.exit(compare.main())
+    sys.exit(main())

@@ -16,9 +16,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from . import build, characterise, compare, lef, liberty
+from . import build, compare, lef, liberty, runs
 
-ROOT = characterise.ROOT
+ROOT = runs.ROOT
 POINTS = compare.POINTS
 BIAS_NAMES = {"typ_1p20V_25C_nominal": "nominal", "typ_1p20V_25C_speedup": "speed-up", "typ_1p20V_25C_slowdown": "slow-down"}
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
@@ -67,7 +67,7 @@ def _number(group, key, path, where):
 
 def _wells(path):
     """VPW and VNW of the file's voltage_map, in V."""
-    found = dict(re.findall(rf"voltage_map\s*\(\s*(VPW|VNW)\s*,\s*({characterise.NUMBER})\s*\)", Path(path).read_text()))
+    found = dict(re.findall(rf"voltage_map\s*\(\s*(VPW|VNW)\s*,\s*({runs.NUMBER})\s*\)", Path(path).read_text()))
     if set(found) != {"VPW", "VNW"}:
         raise DatasheetError(f"{path}: no voltage_map for both VPW and VNW")
     return float(found["VPW"]), float(found["VNW"])
@@ -193,7 +193,7 @@ def page(name, figures, text, line, picture, pdf, png=None):
 
         # trim curve at the middle slew and load
         axis = fig.add_axes((0.59, 0.29, 0.37, 0.23))
-        volts = {corner.name: corner.vpw for corner in characterise.corners()}
+        volts = {corner.name: corner.vpw for corner in runs.corners()}
         for (related, pin, kind), by_point in sorted(figures["arcs"].items()):
             points = sorted(by_point, key=lambda point: volts[point])
             axis.plot([volts[point] for point in points], [by_point[point][2][MIDDLE][MIDDLE] * 1e3 for point in points],

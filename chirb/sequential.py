@@ -6,17 +6,13 @@ import itertools
 import re
 from pathlib import Path
 
-from . import build, characterise
-from .characterise import SETTLED, STRETCHES, CharacteriseError, simulate
-
-
-class SearchError(CharacteriseError):
-    """A search bracket did not hold the edge, or the edge was not found within the step count."""
+from . import build, runs, search
+from .runs import CharacteriseError, Tables, simulate
 
 
 @dataclasses.dataclass(frozen=True)
 class FlipFlop:
-    cell: characterise.Cell
+    cell: runs.Cell
     clock: str
     data: str
     clear: str
@@ -50,7 +46,7 @@ def flipflop(cell, options, source):
 
 
 def load(name, netlists):
-    cell = characterise.load_cell(name, netlists)
+    cell = runs.load_cell(name, netlists)
     return flipflop(cell, build.settings(name), f"cells/{name}/cell.toml")
 
 
@@ -65,57 +61,6 @@ def check_nodes(flop):
     if missing:
         raise CharacteriseError(f"{flop.cell.netlist}: no net {', '.join(missing)} in {flop.cell.name}; "
                                 "the layout must label the master and slave latch nodes")
-
-
-# bisection
-
-def bisect(passes, low, high, resolution, count):
-    """(failing end, passing end) of a bracket narrowed to within resolution around the edge of passes().
-
-    Either end may be the passing one. A bracket whose ends both pass or both fail, and a bracket
-    still wider than resolution after count halvings, stop the search.
-    """
-    low_passes, high_passes = passes(low), passes(high)
-    if low_passes == high_passes:
-        raise SearchError(f"the bracket {low:.4g} to {high:.4g} ns does not hold the edge: "
-                          f"both ends {'pass' if low_passes else 'fail'}")
-    bad, good = (low, high) if high_passes else (high, low)
-    for _ in range(count):
-        if abs(good - bad) <= resolution:
-            break
-        middle = (bad + good) / 2
-        if passes(middle):
-            good = middle
-        else:
-            bad = middle
-    if abs(good - bad) > resolution:
-        raise SearchError(f"the edge lies between {bad:.4g} and {good:.4g} ns after {count} halvings, "
-                          f"wider than {resolution:g} ns")
-    return bad, good
-
-
-def find_edge(passes, centre, width, search, pass_above=True):
-    """The passing end of the edge nearest centre: bracketed within width of centre, and moved outwards at
-    twice the width, at most widen_count times, while both ends give the same answer."""
-    known = {}
-
-    def cached(value):
-        key = round(value, 9)
-        if key not in known:
-            known[key] = bool(passes(value))
-        return known[key]
-
-    low, high = centre - width, centre + width
-    for _ in range(search["widen_count"]):
-        low_passes = cached(low)
-        if low_passes != cached(high):
-            break
-        width *= 2
-        if low_passes == pass_above:
-            low, high = low - width, low
-        else:
-            low, high = high, high + width
-    return bisect(cached, low, high, search["resolution_ns"], search["bisection_count"])[1]
 
 
 # waveforms
@@ -185,24 +130,24 @@ def deck(flop, corner, config, title, copies, stop, ramp, measures):
     """A transient deck with one cell per copy, each with its own supplies and input sources, its latches
     set to the copy's state; the step is capped for the fastest ramp."""
     cell, vdd = flop.cell, corner.vdd
-    lines = [f"* {cell.name} {title}, corner {corner.name}\n", characterise.header(corner), f".include {cell.netlist}\n"]
+    lines = [f"* {cell.name} {title}, corner {corner.name}\n", runs.header(corner), f".include {cell.netlist}\n"]
     start = []
     for k, copy in enumerate(copies):
         nets = {"VDD": f"vdd_{k}", "VSS": "0", "VNW": f"vnw_{k}", "VPW": f"vpw_{k}"}
         nets |= {pin: f"{pin.lower()}_{k}" for pin in cell.inputs + cell.outputs}
-        lines.append(characterise._supplies(corner, k))
+        lines.append(runs.supplies(corner, k))
         for pin in cell.inputs:
             points = copy.waves.get(pin) or [(0.0, vdd * copy.levels[pin])]
             lines.append(f"v{pin.lower()}_{k} {pin.lower()}_{k} 0 {pwl(points)}\n")
-        lines.append(characterise._instance(cell, k, nets))
+        lines.append(runs.instance(cell, k, nets))
         for output, load in copy.loads.items():
             lines.append(f"c{output.lower()}_{k} {output.lower()}_{k} 0 {load:g}p\n")
         master, slave = latch_levels(flop, copy.levels, copy.stored)
         start.append(f"v(x{k}.{flop.master})={vdd * master:g} v(x{k}.{flop.slave})={vdd * slave:g}")
     # the latches start in their state through the operating point that the transient begins from
     lines += [f".ic {line}\n" for line in start]
-    lines.append(characterise.options_line(config))
-    cap = characterise.step_cap(config, ramp)
+    lines.append(runs.options_line(config))
+    cap = runs.step_cap(config, ramp)
     # the run goes on a little past stop, so that a measure at stop lies inside it
     lines.append(f".control\nset num_threads=1\ntran {cap:g}n {stop + config['lead_ns']:g}n 0 {cap:g}n\n")
     lines += [line + "\n" for line in measures]
@@ -228,6 +173,10 @@ class Point:
     pin: str
     slew: float        # of the constrained pin (for width, of the pulsed pin)
     clock_slew: float
+
+
+# the searches judged by the push-out of the clock to output delay
+PUSHED = ("setup", "hold", "recovery")
 
 
 def ramp_of(config, slew):
@@ -322,7 +271,8 @@ def references(flop, corner, config, folder):
 
 def candidate_deck(flop, corner, config, point, value, reference=None):
     """The deck of one candidate value and its measure names: the output and latch nodes' extremes for
-    removal, else the output at the end and, with a reference delay, at the push-out limit."""
+    removal, else the output at the end and, with a reference delay, the output at the push-out limit and
+    the clock to output delay."""
     vdd, th = corner.vdd, config["delay"]
     copies, clock_at, stop, ramp = scenario(flop, config, point, value, vdd)
     out = flop.output.lower()
@@ -336,7 +286,10 @@ def candidate_deck(flop, corner, config, point, value, reference=None):
             measures.append(f"meas tran final_{k} find v({out}_{k}) at={stop:g}n")
         if reference is not None:
             limit = clock_at + (1 + config["push_out"]) * reference
-            measures.append(f"meas tran at_limit find v({out}_0) at={limit:g}n")
+            edge = "rise" if expected_output(flop, point) else "fall"
+            measures += [f"meas tran at_limit find v({out}_0) at={limit:g}n",
+                         f"meas tran delay trig v({flop.clock.lower()}_0) val={th * vdd:g} rise=1 "
+                         f"targ v({out}_0) val={th * vdd:g} {edge}=1"]
     title = f"{point.kind} {point.pin} {point.edge} at {value:.5g} ns"
     return deck(flop, corner, config, title, copies, stop, ramp, measures), names_of(measures)
 
@@ -348,60 +301,121 @@ def judge(flop, config, point, values, vdd):
         limit = config["glitch"] * vdd
         return values["output_max"] <= limit and values["master_min"] >= vdd - limit and values["slave_min"] >= vdd - limit
     high = expected_output(flop, point)
-    if not all(characterise.at_rail(values[name], high, vdd) for name in values if name.startswith("final_")):
+    if not all(runs.at_rail(values[name], high, vdd) for name in values if name.startswith("final_")):
         return False
     if "at_limit" in values:
         return (values["at_limit"] > config["delay"] * vdd) == bool(high)
     return True
 
 
+def margin(flop, config, point, values, vdd, reference=None, folder=None):
+    """How far a candidate's run lies past its limit, as a share of the limit: 0 or less where it passes as
+    judge() has it, and -1 where nothing near the limit is seen.
+
+    Setup, hold and recovery give the push-out of the clock to output delay over its reference, and None where
+    the output does not end at its rail, which leaves nothing to step on. Removal gives the largest excursion
+    of the output and both latch nodes from their cleared levels, as a share of the supply, over the glitch
+    limit.
+    """
+    if point.kind == "removal":
+        # a node that has swung the whole supply has flipped, whatever its overshoot
+        excursion = min(max(values["output_max"], vdd - values["master_min"], vdd - values["slave_min"]), vdd)
+        return excursion / vdd / config["glitch"] - 1
+    if point.kind not in PUSHED or reference is None:
+        raise CharacteriseError(f"no margin for {point.kind} without a reference delay")
+    high = expected_output(flop, point)
+    if not all(runs.at_rail(values[name], high, vdd) for name in values if name.startswith("final_")):
+        return None
+    if values.get("delay") is None:
+        raise CharacteriseError(f"{folder}: {flop.output} ends at its rail but no clock to output delay was measured")
+    return (values["delay"] * 1e9 / reference - 1) / config["push_out"] - 1
+
+
 def passes_function(flop, corner, config, point, folder, pool, reference=None):
-    """passes(value) for one search, each candidate run on the pool in the search's own folder."""
+    """passes(value) for one bisection, each candidate run on the pool in the search's own folder."""
 
     def passes(value):
         text, names = candidate_deck(flop, corner, config, point, value, reference)
-        values = pool.submit(simulate, folder, text, names).result()
+        values = pool.submit(simulate, folder, text, names, ("delay",)).result()
         return judge(flop, config, point, values, corner.vdd)
 
     return passes
+
+
+def margin_function(flop, corner, config, point, folder, pool, reference=None):
+    """margin(value) for one stepped search, each candidate run on the pool in the search's own folder."""
+
+    def found(value):
+        text, names = candidate_deck(flop, corner, config, point, value, reference)
+        values = pool.submit(simulate, folder, text, names, ("delay",)).result()
+        return margin(flop, config, point, values, corner.vdd, reference, folder)
+
+    return found
 
 
 def margin_of(config, kind):
     return {"removal": config["removal_margin_ns"], "width": config["width_margin_ns"]}.get(kind, 0.0)
 
 
-def estimate(found, i, j):
+def estimate(found, i, j, shifts=None):
     """Where the edge of point (i, j) is expected from the points before it: the one before it in its row,
-    or above it in the first column, moved by the change that the row above shows between those columns."""
+    or above it in the first column, moved by the change that the row above shows between those columns. In
+    the first row, which has no row above, the one before it is moved by shifts[j], where given."""
     if j == 0:
         return found[i - 1][0]
     if i == 0:
-        return found[0][j - 1]
+        return found[0][j - 1] + (shifts[j] if shifts else 0.0)
     return found[i][j - 1] + found[i - 1][j] - found[i - 1][j - 1]
 
 
-def search_table(flop, corner, config, kind, edge, pin, slews, clock_slews, references, out, pool):
-    """A constraint table [slew][clock slew] in ns; each point after the first is bracketed around the
-    estimate that its neighbours give."""
+def clock_shifts(flop, kind, edge, pin, references, count):
+    """The change of a constraint from each clock slew to the next, as the references give it. A slower clock
+    edge reaches the latches later by about the growth of the clock to output delay, so a constraint on an
+    edge before the clock (setup, recovery) falls by that growth and one after it (hold, removal) grows by it."""
+    sign = -1 if kind in ("setup", "recovery") else 1
+    shifts = [0.0]
+    for j in range(1, count):
+        if kind == "removal":
+            change = sum(references[j, out] - references[j - 1, out] for out in ("rise", "fall")) / 2
+        else:
+            out = "rise" if expected_output(flop, Point(kind, edge, pin, 0.0, 0.0)) else "fall"
+            change = references[j, out] - references[j - 1, out]
+        shifts.append(sign * change)
+    return shifts
+
+
+def search_table(flop, corner, config, kind, edge, pin, slews, clock_slews, references, out, pool, bisection=False):
+    """A constraint table [slew][clock slew] in ns. The first point starts at start_ns, and each later one at
+    the estimate that its neighbours and the references give, with the slope of the level at the point before
+    it. With bisection, the table is searched as it first was: the first point bisected within
+    first_bracket_ns and each later one within bracket_ns of the estimate that its neighbours alone give."""
     found = [[None] * len(clock_slews) for _ in slews]
+    slopes = [[None] * len(clock_slews) for _ in slews]
+    shifts = None if bisection else clock_shifts(flop, kind, edge, pin, references, len(clock_slews))
     for i, j in itertools.product(range(len(slews)), range(len(clock_slews))):
         point = Point(kind, edge, pin, slews[i], clock_slews[j])
         reference = None
-        if kind in ("setup", "hold", "recovery"):
+        if kind in PUSHED:
             reference = references[j, "rise" if expected_output(flop, point) else "fall"]
         folder = Path(out) / f"{flop.cell.name}_{kind}_{pin}_{edge}_s{i}_c{j}"
-        passes = passes_function(flop, corner, config, point, folder, pool, reference)
-        if i == j == 0:
+        if bisection:
+            passes = passes_function(flop, corner, config, point, folder, pool, reference)
             low, high = config["first_bracket_ns"]
-            centre, width = (low + high) / 2, (high - low) / 2
-        else:
-            centre, width = estimate(found, i, j), config["bracket_ns"]
-        found[i][j] = find_edge(passes, centre, width, config)
+            centre, width = ((low + high) / 2, (high - low) / 2) if i == j == 0 else (estimate(found, i, j), config["bracket_ns"])
+            found[i][j] = search.find_edge(passes, centre, width, config)
+            continue
+        start, slope = config["start_ns"], None
+        if i or j:
+            start, slope = estimate(found, i, j, shifts), slopes[i][j - 1] if j else slopes[i - 1][0]
+        margins = margin_function(flop, corner, config, point, folder, pool, reference)
+        result = search.step_edge(margins, start, config, slope)
+        found[i][j], slopes[i][j] = result.value, result.slope
     return [[value + margin_of(config, kind) for value in row] for row in found]
 
 
 def search_widths(flop, corner, config, pin, edge, slews, out, pool):
-    """Minimum pulse widths [slew] in ns, each after the first bracketed around the one before it."""
+    """Minimum pulse widths [slew] in ns, each after the first bracketed around the one before it. A width is
+    judged by capture alone, which gives no margin to step on, so every width is bisected."""
     found = []
     for i, slew in enumerate(slews):
         point = Point("width", edge, pin, slew, slew)
@@ -412,7 +426,7 @@ def search_widths(flop, corner, config, pin, edge, slews, out, pool):
             centre, width = (low + high) / 2, (high - low) / 2
         else:
             centre, width = found[-1], config["bracket_ns"]
-        found.append(find_edge(passes, centre, width, config))
+        found.append(search.find_edge(passes, centre, width, config))
     return [value + config["width_margin_ns"] for value in found]
 
 
@@ -500,25 +514,20 @@ def settled_outputs(flop, values, events, count, vdd):
     for k in range(count):
         for e, stored in enumerate(states):
             for output, level in outputs_of(flop, stored).items():
-                if not characterise.at_rail(values[f"level_{e}_{k}_{output.lower()}"], level, vdd):
+                if not runs.at_rail(values[f"level_{e}_{k}_{output.lower()}"], level, vdd):
                     return False
     return True
 
 
 def event_run(flop, corner, config, title, levels, stored, moves, loads, slew, folder):
     """Run an event deck, doubling its holds while an output has not settled, as the logic cells' runs do."""
-    last = "an output was still moving"
-    for attempt in range(STRETCHES):
-        text, names, events = event_deck(flop, corner, config, title, levels, stored, moves, loads, slew, 2 ** attempt)
-        try:
-            values = simulate(folder, text, names)
-        except characterise.Unfinished as error:
-            last = str(error)
-            continue
-        if settled_outputs(flop, values, events, len(loads), corner.vdd):
-            return values, events
-    raise CharacteriseError(f"{folder}: an output had not settled to within {SETTLED:.1%} of its rail "
-                            f"in {STRETCHES} runs with the hold doubled each time ({last})")
+
+    def attempt(stretch):
+        text, names, events = event_deck(flop, corner, config, title, levels, stored, moves, loads, slew, stretch)
+        values = simulate(folder, text, names)
+        return (values, events) if settled_outputs(flop, values, events, len(loads), corner.vdd) else None
+
+    return runs.stretched(attempt, folder)
 
 
 def output_loads(flop, config):
@@ -572,14 +581,14 @@ def leakage_deck(flop, corner):
     (the slow corner at speed-up), which drops the nodesets.
     """
     cell, vdd = flop.cell, corner.vdd
-    lines = [f"* {cell.name} leakage, corner {corner.name}\n", characterise.header(corner), f".include {cell.netlist}\n"]
+    lines = [f"* {cell.name} leakage, corner {corner.name}\n", runs.header(corner), f".include {cell.netlist}\n"]
     names, states = [], leakage_states(flop)
     for k, (levels, stored) in enumerate(states):
         nets = {"VDD": f"vdd_{k}", "VSS": "0", "VNW": f"vnw_{k}", "VPW": f"vpw_{k}"}
         nets |= {pin: f"{pin.lower()}_{k}" for pin in cell.inputs + cell.outputs}
-        lines.append(characterise._supplies(corner, k))
+        lines.append(runs.supplies(corner, k))
         lines += [f"v{pin.lower()}_{k} {pin.lower()}_{k} 0 {vdd * level:g}\n" for pin, level in levels.items()]
-        lines.append(characterise._instance(cell, k, nets))
+        lines.append(runs.instance(cell, k, nets))
         master, slave = latch_levels(flop, levels, stored)
         lines.append(f".ic v(x{k}.{flop.master})={vdd * master:g} v(x{k}.{flop.slave})={vdd * slave:g}\n")
     lines.append(f".control\nset num_threads=1\ntran {LEAKAGE_HOLD_NS / 20:g}n {LEAKAGE_HOLD_NS:g}n\n")
@@ -638,7 +647,7 @@ class Figures:
     widths: dict
 
 
-def output_figures(flop, corner, config, runs, states, decks):
+def output_figures(flop, corner, config, finished, states, decks):
     """Tables of the arcs from one pin to both outputs, from decks [(label, quiet edge)] whose one edge moves
     both outputs. Where two decks give the same output edge, each is a side state of the other inputs:
     the slowest delay, the largest slew and the largest energy stand in the tables.
@@ -651,7 +660,7 @@ def output_figures(flop, corner, config, runs, states, decks):
     count = len(loads)
     found = {}
     for s, (label, still) in itertools.product(range(len(config["slews_ns"])), decks):
-        (values, (event,), folder), (quiet_values, quiet_events, _) = runs[label, s], runs["quiet", s]
+        (values, (event,), folder), (quiet_values, quiet_events, _) = finished[label, s], finished["quiet", s]
         moved = outputs_of(flop, event.after[1])
         energies = {(output, k): event_energy(values, corner, event, 0, c * count + k, states, load, moved[output] == 1)
                     for c, output in enumerate((flop.output, flop.inverted)) for k, load in enumerate(loads)}
@@ -666,7 +675,7 @@ def output_figures(flop, corner, config, runs, states, decks):
                     raise CharacteriseError(f"{folder}: {event.pin} to {output} at load {load:g} pF gave delay "
                                             f"{delay:g} ns, slew {slew:g} ns")
                 found.setdefault((output, edge, s, k), []).append((delay, slew, energies[output, k] - (base + unmoved) / 2))
-    tables = {output: characterise.Tables({}, {}, {}, {}) for output in (flop.output, flop.inverted)}
+    tables = {output: Tables({}, {}, {}, {}) for output in (flop.output, flop.inverted)}
     for (output, edge, s, k), sides in found.items():
         for n, name in enumerate(("delay", "slew", "energy")):
             table = getattr(tables[output], name).setdefault(edge, [[0.0] * count for _ in config["slews_ns"]])
@@ -674,7 +683,7 @@ def output_figures(flop, corner, config, runs, states, decks):
     return tables
 
 
-def pin_figures(flop, corner, config, runs, states):
+def pin_figures(flop, corner, config, finished, states):
     """Pin energies over the slews and pin capacitances from the smallest slew's runs."""
     clk, d, rb = flop.clock, flop.data, flop.clear
     # the quiet deck's edges by pin, clock level and edge
@@ -683,11 +692,11 @@ def pin_figures(flop, corner, config, runs, states):
     energy = {}
     for (pin, when, edge), e in names.items():
         found = energy.setdefault((pin, when), {})
-        found[edge] = [event_energy(runs["quiet", s][0], corner, runs["quiet", s][1][e], e, 0, states)
+        found[edge] = [event_energy(finished["quiet", s][0], corner, finished["quiet", s][1][e], e, 0, states)
                        for s in range(len(config["slews_ns"]))]
     capacitance = {pin: {"rise": 0.0, "fall": 0.0} for pin in flop.cell.inputs}
     for label in ("capture1", "capture0", "clear0", "clear1", "quiet"):
-        values, events, _ = runs[label, 0]
+        values, events, _ = finished[label, 0]
         for e, event in enumerate(events):
             edge = "rise" if event.level else "fall"
             charge = abs(values[f"charge_{e}"]) / corner.vdd * 1e12
@@ -701,6 +710,8 @@ CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", 
 def start(flop, corner, config, out, pool):
     """Start every run of a flip-flop on the pool; the searches run in threads of their own, which wait on
     the pool for each candidate. Returns what collect() takes."""
+    if not flop.cell.netlist.is_file():
+        raise CharacteriseError(f"{flop.cell.netlist}: no extracted netlist; run make extract")
     check_nodes(flop)
     name, out = flop.cell.name, Path(out)
     chains = concurrent.futures.ThreadPoolExecutor(max_workers=len(CONSTRAINTS) + 3)
@@ -719,7 +730,7 @@ def start(flop, corner, config, out, pool):
     for (pin, edge), slews in widths.items():
         searches["width", pin, edge] = chains.submit(search_widths, flop, corner, config, pin, edge, slews, out, pool)
     chains.shutdown(wait=False)
-    runs = {}
+    jobs = {}
     small = [{flop.output: config["loads_pf"][0] * flop.cell.drive}]
     decks = {"capture1": (capture_moves(flop, 1), output_loads(flop, config)),
              "capture0": (capture_moves(flop, 0), output_loads(flop, config)),
@@ -728,22 +739,22 @@ def start(flop, corner, config, out, pool):
     for s, slew in enumerate(config["slews_ns"]):
         for label, ((levels, stored, moves), loads) in decks.items():
             folder = out / f"{name}_{label}_slew{s}"
-            runs[label, s] = (pool.submit(event_run, flop, corner, config, f"{label} deck, slew {slew:g} ns",
+            jobs[label, s] = (pool.submit(event_run, flop, corner, config, f"{label} deck, slew {slew:g} ns",
                                           levels, stored, moves, loads, slew, folder), folder)
-    return flop, runs, pool.submit(leakage, flop, corner, out / f"{name}_leakage"), searches
+    return flop, jobs, pool.submit(leakage, flop, corner, out / f"{name}_leakage"), searches
 
 
 def collect(started, corner, config):
     """(flop, Figures, leakage states [(levels, stored, watts)]) once every run has finished."""
     flop, jobs, leaking, searches = started
     states = leaking.result()
-    runs = {key: (*job.result(), folder) for key, (job, folder) in jobs.items()}
+    finished = {key: (*job.result(), folder) for key, (job, folder) in jobs.items()}
     arcs = {}
     # each output-moving edge with the quiet deck's edge of the same pin that moves no output
     for pin, decks in ((flop.clock, (("capture1", 0), ("capture0", 0))), (flop.clear, (("clear0", 5), ("clear1", 5)))):
-        for output, tables in output_figures(flop, corner, config, runs, states, decks).items():
+        for output, tables in output_figures(flop, corner, config, finished, states, decks).items():
             arcs[pin, output] = tables
-    energy, capacitance = pin_figures(flop, corner, config, runs, states)
+    energy, capacitance = pin_figures(flop, corner, config, finished, states)
     constraints, widths = {}, {}
     for key, job in searches.items():
         if key[0] == "width":

@@ -3,9 +3,10 @@ import math
 
 import pytest
 
-from chirb import characterise, stress
-from chirb.characterise import CharacteriseError, Corner
-from chirb.stress import Bench, Device, Point
+from chirb import runs
+from chirb.benches import bias_stress as stress
+from chirb.benches.bias_stress import Bench, Device, Point
+from chirb.runs import CharacteriseError, Corner
 
 from conftest import ROOT
 
@@ -27,11 +28,11 @@ def netlist(*cells):
 # bias points
 
 def test_every_process_and_supply_meets_every_published_point():
-    points = stress.bias_points(characterise.corners())
+    points = stress.bias_points(runs.corners())
     assert len(points) == len(set(points)) == 3 * 3 * 3
-    runs = {(p.process, p.vdd) for p in points}
-    assert runs == set(itertools.product(("ss", "tt", "ff"), (1.08, 1.20, 1.32)))
-    for process, vdd in runs:
+    pairs = {(p.process, p.vdd) for p in points}
+    assert pairs == set(itertools.product(("ss", "tt", "ff"), (1.08, 1.20, 1.32)))
+    for process, vdd in pairs:
         offsets = {(p.vpw, round(p.vnw - vdd, 6)) for p in points if (p.process, p.vdd) == (process, vdd)}
         assert offsets == {(0.0, 0.0), (0.3, -0.3), (-0.05, 0.05)}
     at_fast_supply = {(p.vpw, p.vnw, p.bias) for p in points if (p.process, p.vdd) == ("ff", 1.32)}
@@ -232,12 +233,12 @@ def test_missing_or_unreadable_value_fails(damage):
 def test_garbled_or_short_ngspice_output_fails(case, message):
     text = (CASES / case).read_text()
     with pytest.raises(CharacteriseError, match=message):
-        characterise.read_values(text, ["ab_0_0", "ba_0_0", "o_0_0"], CASES)
+        runs.read_values(text, ["ab_0_0", "ba_0_0", "o_0_0"], CASES)
 
 
 def test_ngspice_error_line_fails():
     with pytest.raises(CharacteriseError, match="ngspice failed"):
-        characterise.read_values("ab_0_0 = 1.3\nError: no such vector v(xdffr_x1.m1)\n", ["ab_0_0"], CASES)
+        runs.read_values("ab_0_0 = 1.3\nError: no such vector v(xdffr_x1.m1)\n", ["ab_0_0"], CASES)
 
 
 @pytest.mark.parametrize("level, sample", [(1, 0.9), (0, 0.3), (1, None)])

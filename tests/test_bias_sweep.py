@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -6,22 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from chirb import characterise, kpex
+from chirb import kpex, runs
+from chirb.benches import bias_sweep as bench
+from chirb.benches import bias_sweep_report
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SWEEP = [-0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3]
 NOMINAL = SWEEP.index(0.0)
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("bias_sweep", ROOT / "benches" / "bias_sweep.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
 
 
 def falling(start, step):
@@ -58,7 +49,7 @@ def test_the_trim_path_moves_both_wells():
 @pytest.mark.parametrize("case", ["no_nominal", "below_nominal", "nominal_only", "off_path", "off_grid", "no_vpw",
                                   "no_corner"])
 def test_limits_that_give_no_trim_path_through_nominal_fail(case):
-    with pytest.raises(characterise.CharacteriseError):
+    with pytest.raises(runs.CharacteriseError):
         bench.trim_path(CASES / f"bias_sweep_limits_{case}.toml")
 
 
@@ -148,7 +139,7 @@ def test_a_sweep_without_its_nominal_point_or_out_of_order_fails(sweep):
 # ngspice's output
 
 def run_on(text, monkeypatch):
-    monkeypatch.setattr(bench, "simulate", lambda folder, deck, names: characterise.read_values(text, names, folder))
+    monkeypatch.setattr(bench, "simulate", lambda folder, deck, names: runs.read_values(text, names, folder))
     return bench.run(Path("case"), "case", "", [], [], 1.08, bench.trim_points(1.08, SWEEP))
 
 
@@ -166,7 +157,7 @@ def test_a_whole_ngspice_output_gives_every_delay(monkeypatch):
                          ids=["garbled", "missing", "error", "empty"])
 def test_garbled_missing_or_failed_ngspice_output_fails(case, monkeypatch):
     text = (CASES / case).read_text() if case else ""
-    with pytest.raises(characterise.CharacteriseError):
+    with pytest.raises(runs.CharacteriseError):
         run_on(text, monkeypatch)
 
 
@@ -177,7 +168,7 @@ def test_the_bench_exits_non_zero_when_ngspice_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(header), SIGNOFF_VDD="1.2",
                SIGNOFF_CORNER="typ_1p20V_25C_nominal",
                SIGNOFF_NETLIST=f"{extracted / 'INV_X1.spice'} {extracted / 'CLKBUF_X4.spice'}")
-    run = subprocess.run([sys.executable, str(ROOT / "benches" / "bias_sweep.py")], cwd=ROOT, env=env,
+    run = subprocess.run([sys.executable, "-m", "chirb.benches.bias_sweep"], cwd=ROOT, env=env,
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "monotonic =" not in run.stdout
@@ -187,10 +178,7 @@ def test_the_bench_exits_non_zero_when_ngspice_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def sweep_report():
-    spec = importlib.util.spec_from_file_location("bias_sweep_report", ROOT / "benches" / "bias_sweep_report.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bias_sweep_report
 
 
 @pytest.mark.parametrize("vpw, vnw, marks", [
@@ -221,7 +209,7 @@ def test_a_well_moved_alone_ends_two_steps_past_each_limit(sweep_report, well):
 
 
 def test_the_transient_forward_bias_section_is_written_only_when_given(sweep_report):
-    corner = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25.0, 0.0, 1.2)
+    corner = runs.Corner("typ_1p20V_25C", "tt", 1.2, 25.0, 0.0, 1.2)
     points = bench.trim_points(1.2, SWEEP)
     found = {"rise": falling(220.0, 2.0), "fall": falling(200.0, 1.0), "ipw": [0.0] * len(SWEEP)}
     results = [(corner, {kind: (points, found) for kind in sweep_report.SWEEPS})]
@@ -269,12 +257,12 @@ def test_a_body_off_its_bias_net_or_a_missing_bias_port_fails(case):
 # one comparison with the sign-off's netlists
 
 def test_nominal_delay_matches_the_signoff_extraction(segment_netlist, tmp_path):
-    corner = next(c for c in characterise.corners() if c.name == "typ_1p20V_25C_nominal")
+    corner = next(c for c in runs.corners() if c.name == "typ_1p20V_25C_nominal")
     extracted = [ROOT / "build" / "extracted" / f"{name}.spice" for name in ("INV_X1", "CLKBUF_X4")]
     missing = [str(path) for path in extracted if not path.is_file()]
     if missing:
         pytest.fail(f"run make extract first; missing {', '.join(missing)}")
-    header = characterise.header(corner)
+    header = runs.header(corner)
     point = [(0.0, corner.vdd)]
     ours = bench.run(tmp_path / "kpex", "kpex", header, [segment_netlist], bench.segment_chain(segment_netlist),
                      corner.vdd, point)

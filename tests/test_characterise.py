@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from chirb import characterise, liberty
-from chirb.characterise import Arc, Cell, CharacteriseError, Corner
+from chirb import liberty, logic, runs
+from chirb.logic import Arc
+from chirb.runs import Cell, CharacteriseError, Corner
 
 from conftest import ROOT
 
@@ -18,7 +19,7 @@ SLEWS = [0.02, 0.03, 0.04, 0.06, 0.08]   # ns, well below every RC here
 
 
 def config():
-    values = characterise.settings()
+    values = runs.settings()
     # these cells are far slower than real ones for their load, so their outputs are given longer to settle
     return values | {"slews_ns": SLEWS, "loads_pf": LOADS, "hold_ns_per_pf": 120.0}
 
@@ -29,7 +30,7 @@ def cell(name, inputs=("A",)):
 
 def run(tmp_path, one):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        return {arc: characterise.characterise_arc(one, TYP, arc, config(), tmp_path, pool) for arc in characterise.arcs(one)}
+        return {arc: logic.characterise_arc(one, TYP, arc, config(), tmp_path, pool) for arc in logic.arcs(one)}
 
 
 @pytest.fixture(scope="module")
@@ -82,34 +83,34 @@ def test_slowest_side_state_stands_in_the_table(tmp_path, name, slow_side):
 
 def test_garbled_output_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no value of delay_rise_0"):
-        characterise.read_values("delay_rise_0 was not measured\n", ["delay_rise_0"], tmp_path)
+        runs.read_values("delay_rise_0 was not measured\n", ["delay_rise_0"], tmp_path)
     with pytest.raises(CharacteriseError, match="is not a number"):
-        characterise.read_values("delay_rise_0 = failed\n", ["delay_rise_0"], tmp_path)
+        runs.read_values("delay_rise_0 = failed\n", ["delay_rise_0"], tmp_path)
     with pytest.raises(CharacteriseError, match="ngspice failed"):
-        characterise.read_values("Error: measure delay_rise_0 failed\ndelay_rise_0 = 1e-10\n", ["delay_rise_0"], tmp_path)
+        runs.read_values("Error: measure delay_rise_0 failed\ndelay_rise_0 = 1e-10\n", ["delay_rise_0"], tmp_path)
 
 
 def test_failed_run_names_its_folder(tmp_path):
     broken = Cell("RCBUF", ("A", "Y", "VDD", "VSS", "VNW", "VPW"), ("A",), ("Y",), "A", 1.0, 1.0, tmp_path / "none.spice")
     arc = Arc("A", "Y", "positive_unate", ((),))
-    deck, names, _ = characterise.timing_deck(broken, TYP, arc, (), 0.01, LOADS, config())
+    deck, names, _ = logic.timing_deck(broken, TYP, arc, (), 0.01, LOADS, config())
     folder = tmp_path / "broken_run"
     with pytest.raises(CharacteriseError, match="broken_run"):
-        characterise.simulate(folder, deck, names)
+        runs.simulate(folder, deck, names)
 
 
 def test_unknown_pin_in_function_fails():
     with pytest.raises(CharacteriseError, match="names a pin"):
-        characterise.evaluate("!(A & C)", {"A": 1})
-    assert characterise.evaluate("!(A1 & A2)", {"A1": 1, "A2": 1}) is False
-    assert characterise.evaluate("!(A1 & A2)", {"A1": 1, "A2": 0}) is True
+        logic.evaluate("!(A & C)", {"A": 1})
+    assert logic.evaluate("!(A1 & A2)", {"A1": 1, "A2": 1}) is False
+    assert logic.evaluate("!(A1 & A2)", {"A1": 1, "A2": 0}) is True
 
 
 def test_deck_holds_every_load_on_one_thread():
     """One deck for each input slew, with a copy of the cell for each load and one ngspice thread."""
     one = cell("RCBUF")
-    arc, = characterise.arcs(one)
-    deck, names, _ = characterise.timing_deck(one, TYP, arc, (), SLEWS[0], LOADS, config())
+    arc, = logic.arcs(one)
+    deck, names, _ = logic.timing_deck(one, TYP, arc, (), SLEWS[0], LOADS, config())
     assert deck.count(" RCBUF\n") == len(LOADS)
     assert "set num_threads=1" in deck
     assert {f"delay_rise_{k}" for k in range(len(LOADS))} <= set(names)
@@ -117,23 +118,23 @@ def test_deck_holds_every_load_on_one_thread():
 
 def test_settle_limit():
     arc = Arc("A", "Y", "positive_unate", ((),))
-    margin = characterise.SETTLED * TYP.vdd
+    margin = runs.SETTLED * TYP.vdd
     # the output is high before the second edge and low at the end; each just inside, then just past, in turn
     for high, low, ok in [(TYP.vdd - 0.99 * margin, 0.99 * margin, True), (TYP.vdd - 1.01 * margin, 0.0, False),
                           (TYP.vdd, 1.01 * margin, False)]:
         values = {"settled_0_0": high, "settled_1_0": low}
-        assert characterise.settled(values, TYP, arc, 1) is ok, (high, low)
+        assert logic.settled(values, TYP, arc, 1) is ok, (high, low)
     inverted = Arc("A", "Y", "negative_unate", ((),))
-    assert characterise.settled({"settled_0_0": 0.0, "settled_1_0": TYP.vdd}, TYP, inverted, 1)
-    assert not characterise.settled({"settled_0_0": TYP.vdd, "settled_1_0": 0.0}, TYP, inverted, 1)
+    assert logic.settled({"settled_0_0": 0.0, "settled_1_0": TYP.vdd}, TYP, inverted, 1)
+    assert not logic.settled({"settled_0_0": TYP.vdd, "settled_1_0": 0.0}, TYP, inverted, 1)
 
 
 def test_unsettled_output_fails(tmp_path):
     one = cell("RCBUF")
-    arc, = characterise.arcs(one)
+    arc, = logic.arcs(one)
     short = config() | {"hold_ns": 0.01, "hold_ns_per_pf": 0.1}
     with pytest.raises(CharacteriseError, match="had not settled"):
-        characterise.timing_run(one, TYP, arc, (), SLEWS[0], LOADS, short, tmp_path / "unsettled")
+        logic.timing_run(one, TYP, arc, (), SLEWS[0], LOADS, short, tmp_path / "unsettled")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -144,10 +145,10 @@ def test_unsettled_output_fails(tmp_path):
     (("[fine]\n", "[fine]\nstep_cap = 1\n"), r"\[fine\] has unknown keys \['step_cap'\]"),
 ])
 def test_garbled_step_setting_names_its_key(tmp_path, change, message):
-    text = characterise.SETTINGS.read_text()
+    text = runs.SETTINGS.read_text()
     old, new = change
     assert text.count(old) >= 1
     broken = tmp_path / "characterisation.toml"
     broken.write_text(text.replace(old, new, 1))
     with pytest.raises(CharacteriseError, match=message):
-        characterise.settings(broken, fine=True)
+        runs.settings(broken, fine=True)

@@ -6,8 +6,8 @@ import shutil
 
 import pytest
 
-from chirb import branches
-from chirb.characterise import simulate
+from chirb.benches import clock_branches as branches
+from chirb.runs import simulate
 
 CASES = Path(__file__).parent / "cases"
 LIBERTY = branches.ROOT / "lib" / "chirb_typ_1p20V_25C_nominal.lib"

@@ -2,7 +2,7 @@ import bisect
 
 import pytest
 
-from chirb import characterise, compare, liberty
+from chirb import compare, liberty, logic, runs
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -24,12 +24,12 @@ def interpolate(slews, loads, values, slew, load):
 def test_fo4_delay_matches_liberty(tmp_path):
     """INV_X1's FO4 delay on the comparison bench against the committed Liberty table at the same slew and
     load. The two edges differ by more than the tolerance, so a swapped edge or a factor of 2 fails."""
-    config = characterise.settings()
-    corner = next(corner for corner in characterise.corners() if corner.name == compare.POINTS[0])
+    config = runs.settings()
+    corner = next(corner for corner in runs.corners() if corner.name == compare.POINTS[0])
     netlist = ROOT / "build" / "extracted" / "INV_X1.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make extract"
-    cell = characterise.load_cell("INV_X1", netlist.parent)
-    arc, = characterise.arcs(cell)
+    cell = runs.load_cell("INV_X1", netlist.parent)
+    arc, = logic.arcs(cell)
     found = compare.arc_bench(cell, corner, arc, config, tmp_path / "inv")
     library = liberty.read(ROOT / "lib" / f"chirb_{corner.name}.lib")
     slew = config["slews_ns"][compare.SLEW_INDEX]
@@ -56,7 +56,7 @@ def test_cell_without_kit_cell_is_refused():
     with pytest.raises(compare.CompareError, match=r"cells/BIASTAP/cell.toml names no kit_cell"):
         compare.kit_cell_of("BIASTAP")
     with pytest.raises(compare.CompareError, match="FILL1"):
-        compare.compare(["FILL1"], ROOT / "build" / "extracted", "/nonexistent", 1, characterise.settings())
+        compare.compare(["FILL1"], ROOT / "build" / "extracted", "/nonexistent", 1, runs.settings())
 
 
 def test_kit_cell_of_named_cell():
@@ -88,6 +88,6 @@ def test_kit_pins_and_function():
 
 
 def test_pin_map_keeps_same_names_and_pairs_the_rest():
-    own = characterise.Cell("DFFR_X1", (), ("D", "CLK", "RESET_B"), ("Q", "QN"), "", 1, 1, None)
-    kit = characterise.Cell("sg13g2_dfrbp_1", (), ("CLK", "D", "RESET_B"), ("Q", "Q_N"), "", 1, 1, None)
+    own = runs.Cell("DFFR_X1", (), ("D", "CLK", "RESET_B"), ("Q", "QN"), "", 1, 1, None)
+    kit = runs.Cell("sg13g2_dfrbp_1", (), ("CLK", "D", "RESET_B"), ("Q", "Q_N"), "", 1, 1, None)
     assert compare._pin_map(own, kit) == {"D": "D", "CLK": "CLK", "RESET_B": "RESET_B", "Q": "Q", "QN": "Q_N"}

@@ -7,9 +7,9 @@ import subprocess
 
 import pytest
 
-from chirb import characterise, liberty, sequential, verilog
-from chirb.characterise import Cell, CharacteriseError, Corner
-from chirb.sequential import Point, SearchError
+from chirb import liberty, runs, search, sequential, verilog
+from chirb.runs import Cell, CharacteriseError, Corner
+from chirb.sequential import Point
 
 from conftest import ROOT
 
@@ -44,7 +44,7 @@ def flop(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def config():
-    return characterise.settings()
+    return runs.settings()
 
 
 @pytest.fixture(scope="module")
@@ -58,67 +58,24 @@ def references(flop, config, tmp_path_factory):
     return sequential.references(flop, TYP, config, tmp_path_factory.mktemp("references"))
 
 
-def search(flop, config, pool, folder, point, references=None):
-    reference = None
-    if references is not None:
-        reference = references[config["clock_slews_ns"].index(point.clock_slew),
-                               "rise" if sequential.expected_output(flop, point) else "fall"]
-    passes = sequential.passes_function(flop, TYP, config, point, folder, pool, reference)
-    low, high = config["first_bracket_ns"]
-    return sequential.find_edge(passes, (low + high) / 2, (high - low) / 2, config), passes
+def reference_of(flop, config, point, references):
+    return references[config["clock_slews_ns"].index(point.clock_slew), "rise" if sequential.expected_output(flop, point) else "fall"]
 
 
-# bisection on made-up pass/fail functions
-
-@pytest.mark.parametrize("pass_above", [True, False])
-def test_bisection_finds_the_edge_from_either_side(pass_above):
-    edge = 0.1234
-    calls = []
-
-    def passes(value):
-        calls.append(value)
-        return value >= edge if pass_above else value <= edge
-
-    bad, good = sequential.bisect(passes, -1.0, 2.0, 0.001, 16)
-    assert abs(good - bad) <= 0.001
-    assert (bad < edge <= good) if pass_above else (good <= edge < bad)
-    # the ends given the other way round find the same edge
-    assert sequential.bisect(passes, 2.0, -1.0, 0.001, 16) == pytest.approx((bad, good), abs=0.001)
-    assert len(calls) <= 2 * (2 + 12)
-
-
-@pytest.mark.parametrize("result, word", [(True, "pass"), (False, "fail")])
-def test_bracket_without_the_edge_fails(result, word):
-    with pytest.raises(SearchError, match=f"0.5 to 2 ns does not hold the edge: both ends {word}"):
-        sequential.bisect(lambda value: result, 0.5, 2.0, 0.001, 16)
-
-
-def test_bisection_count_is_a_limit():
-    # 3 ns narrowed to 1 ps takes 12 halvings: 12 are enough, 11 are not
-    passes = lambda value: value >= 0.1234  # noqa: E731
-    sequential.bisect(passes, -1.0, 2.0, 0.001, 12)
-    with pytest.raises(SearchError, match="after 11 halvings, wider than 0.001 ns"):
-        sequential.bisect(passes, -1.0, 2.0, 0.001, 11)
-
-
-@pytest.mark.parametrize("pass_above", [True, False])
-@pytest.mark.parametrize("edge, moves", [(0.9, 4), (-0.7, 3)])
-def test_bracket_moves_outwards_to_the_edge(edge, moves, pass_above):
-    # from 0.05 either side of 0, the moves reach 0.15, 0.35, 0.75 and 1.55 ns out
-    search = {"widen_count": moves, "resolution_ns": 0.001, "bisection_count": 20}
-    passes = (lambda value: value >= edge) if pass_above else (lambda value: value <= edge)
-    found = sequential.find_edge(passes, 0.0, 0.05, search, pass_above)
-    assert found == pytest.approx(edge, abs=0.001)
-    assert passes(found)
-    with pytest.raises(SearchError, match="does not hold the edge"):
-        sequential.find_edge(passes, 0.0, 0.05, search | {"widen_count": moves - 1}, pass_above)
+def find(flop, config, pool, folder, point, references=None):
+    """The edge of one point by the stepped search from start_ns, as the first point of a table is found, and
+    the pass or fail judgement of its candidates."""
+    reference = None if references is None else reference_of(flop, config, point, references)
+    margins = sequential.margin_function(flop, TYP, config, point, folder, pool, reference)
+    found = search.step_edge(margins, config["start_ns"], config)
+    return found.value, sequential.passes_function(flop, TYP, config, point, folder / "judged", pool, reference)
 
 
 # settings and the cell's keys
 
 def test_garbled_constraint_setting_stops_the_build():
     with pytest.raises(CharacteriseError, match=r"\[constraints\] bisection_count = 'sixteen' is not a whole number"):
-        characterise.settings(ROOT / "tests" / "cases" / "garbled_constraints.toml")
+        runs.settings(ROOT / "tests" / "cases" / "garbled_constraints.toml")
 
 
 @pytest.mark.parametrize("line, change, message", [
@@ -132,6 +89,11 @@ def test_garbled_constraint_setting_stops_the_build():
     ("removal_margin_ns = 0.005", "removal_margin_ns = -0.001", "removal_margin_ns = -0.001 must be 0 or more"),
     ("resolution_ns = 0.002", "resolution_ns = 0", "resolution_ns = 0 must be above 0"),
     ("bracket_ns = 0.04", "bracket_ns = 0.04\nbracket_width = 0.04", r"unknown keys \['bracket_width'\]"),
+    ("step_count = 24", "", r"\[constraints\] has no step_count"),
+    ("step_count = 24", "step_count = 0", "step_count = 0 is not a whole number"),
+    ("start_ns = 0.0", 'start_ns = "zero"', "start_ns = 'zero' is not a number"),
+    ("monotonic_share = 0.01", "monotonic_share = 1.0", "monotonic_share = 1.0 must be a share of 0 or more and below 1"),
+    ("floor_share = 0.02", "floor_share = -0.01", "floor_share = -0.01 must be a share"),
 ])
 def test_missing_or_garbled_constraint_setting_names_the_key(tmp_path, line, change, message):
     text = (ROOT / "spec" / "characterisation.toml").read_text()
@@ -139,7 +101,7 @@ def test_missing_or_garbled_constraint_setting_names_the_key(tmp_path, line, cha
     path = tmp_path / "settings.toml"
     path.write_text(text.replace(line, change))
     with pytest.raises(CharacteriseError, match=message):
-        characterise.settings(path)
+        runs.settings(path)
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -208,7 +170,7 @@ def test_push_out_limit(flop, config):
     point = Point("setup", "rise", "D", SLEW, SLEW)
     threshold = config["delay"] * TYP.vdd
     for at_limit, final, passes in [(threshold + 0.01, TYP.vdd, True), (threshold - 0.01, TYP.vdd, False),
-                                    (threshold + 0.01, TYP.vdd * (1 - 2 * characterise.SETTLED), False)]:
+                                    (threshold + 0.01, TYP.vdd * (1 - 2 * runs.SETTLED), False)]:
         assert sequential.judge(flop, config, point, {"final_0": final, "at_limit": at_limit}, TYP.vdd) is passes
     falling = Point("setup", "fall", "D", SLEW, SLEW)
     assert sequential.judge(flop, config, falling, {"final_0": 0.0, "at_limit": threshold - 0.01}, TYP.vdd)
@@ -224,13 +186,13 @@ def clock_to_output(flop, config, point, value, folder):
     edge = "rise" if sequential.expected_output(flop, point) else "fall"
     measures = [f"meas tran delay trig v(clk_0) val={threshold:g} rise=1 targ v(q_0) val={threshold:g} {edge}=1"]
     text = sequential.deck(flop, TYP, config, "measured", copies, stop, ramp, measures)
-    return characterise.simulate(folder, text, ["delay"])["delay"] * 1e9
+    return runs.simulate(folder, text, ["delay"])["delay"] * 1e9
 
 
 @pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall")])
 def test_clock_to_output_at_the_stated_constraint(flop, config, pool, references, tmp_path, kind, edge):
     point = Point(kind, edge, "D", SLEW, SLEW)
-    found, _ = search(flop, config, pool, tmp_path / "search", point, references)
+    found, _ = find(flop, config, pool, tmp_path / "search", point, references)
     reference = references[1, "rise" if sequential.expected_output(flop, point) else "fall"]
     pushed = clock_to_output(flop, config, point, found, tmp_path / "at")
     assert reference < pushed <= (1 + config["push_out"]) * reference + DELAY_TOLERANCE_NS
@@ -244,10 +206,10 @@ def test_clock_to_output_at_the_stated_constraint(flop, config, pool, references
 
 def test_latches_stay_cleared_at_the_stated_removal(flop, config, pool, tmp_path):
     point = Point("removal", "rise", "RESET_B", SLEW, SLEW)
-    found, passes = search(flop, config, pool, tmp_path / "search", point)
+    found, passes = find(flop, config, pool, tmp_path / "search", point)
     stated = found + config["removal_margin_ns"]
     text, names = sequential.candidate_deck(flop, TYP, config, point, stated)
-    values = characterise.simulate(tmp_path / "stated", text, names)
+    values = runs.simulate(tmp_path / "stated", text, names)
     limit = config["glitch"] * TYP.vdd
     assert values["output_max"] <= limit
     assert min(values["master_min"], values["slave_min"]) >= TYP.vdd - limit
@@ -256,29 +218,29 @@ def test_latches_stay_cleared_at_the_stated_removal(flop, config, pool, tmp_path
 
 
 def test_setup_against_a_plain_sweep(flop, config, pool, references, tmp_path):
-    """The falling setup of the middle point found by bisection against a sweep of the data edge written
+    """The falling setup of the middle point found by the stepped search against a sweep of the data edge written
     here: one deck per setup with the data and clock edges as straight ramps, the delay measured, the first
     setup in 5 ps steps whose delay is within the push-out. The rising edge's setup is far from it, so a
     swapped edge or a factor of 2 fails."""
     point = Point("setup", "fall", "D", SLEW, SLEW)
-    found, _ = search(flop, config, pool, tmp_path / "search", point, references)
+    found, _ = find(flop, config, pool, tmp_path / "search", point, references)
     ramp = SLEW / (config["slew_high"] - config["slew_low"])
     vdd, threshold = TYP.vdd, config["delay"] * TYP.vdd
     clock_at = 2.0
 
     def delay(setup):
         data_at = clock_at - setup
-        lines = ["* setup sweep\n", characterise.header(TYP), f".include {flop.cell.netlist}\n",
+        lines = ["* setup sweep\n", runs.header(TYP), f".include {flop.cell.netlist}\n",
                  f"vdd vdd 0 {vdd}\nvnw vnw 0 {vdd}\nvpw vpw 0 0\nvrb rb 0 {vdd}\n",
                  f"vd d 0 pwl(0 {vdd} {data_at - ramp / 2}n {vdd} {data_at + ramp / 2}n 0)\n",
                  f"vclk clk 0 pwl(0 0 {clock_at - ramp / 2}n 0 {clock_at + ramp / 2}n {vdd})\n",
                  "x0 d clk rb q qn vdd 0 vnw vpw DFFR_X1\n", f"cq q 0 {config['load_pf']}p\n",
                  # the latches start holding a 1 with the data high
-                 ".ic v(x0.m2)=0 v(x0.s1)=0\n", characterise.options_line(config),
+                 ".ic v(x0.m2)=0 v(x0.s1)=0\n", runs.options_line(config),
                  ".control\nset num_threads=1\ntran 0.01n 4n\n",
                  f"meas tran delay trig v(clk) val={threshold} rise=1 targ v(q) val={threshold} fall=1\n.endc\n.end\n"]
         try:
-            return characterise.simulate(tmp_path / f"sweep_{setup:.3f}", "".join(lines), ["delay"])["delay"] * 1e9
+            return runs.simulate(tmp_path / f"sweep_{setup:.3f}", "".join(lines), ["delay"])["delay"] * 1e9
         except CharacteriseError:
             return float("inf")
 
@@ -297,21 +259,21 @@ def fake_runs(flop, config, delays):
     cleared = (levels | {"RESET_B": 0}, 0)
     event = sequential.Event("RESET_B", 0, 1.0, 1.1, (0.5, 2.0), (levels, 1), cleared)
     copies = 2 * len(config["loads_pf"])
-    runs = {}
+    finished = {}
     for s in range(len(config["slews_ns"])):
         for label, delay in delays.items():
             values = {f"{kind}_0_{k}": value for k in range(copies) for kind, value in (("delay", delay * 1e-9), ("slew", 0.05e-9))}
             values |= {f"q_{supply}_0_{k}": 0.0 for k in range(copies) for supply in TYP.levels()}
-            runs[label, s] = (values, (event,), label)
-        runs["quiet", s] = ({f"q_{supply}_5_0": 0.0 for supply in TYP.levels()}, [event] * 8, "quiet")
+            finished[label, s] = (values, (event,), label)
+        finished["quiet", s] = ({f"q_{supply}_5_0": 0.0 for supply in TYP.levels()}, [event] * 8, "quiet")
     states = [(levels, 1, 0.0), cleared + (0.0,)]
-    return runs, states
+    return finished, states
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.4), (0.4, 0.3)])
 def test_slowest_side_state_of_the_clear_stands_in_the_tables(flop, config, first, second):
-    runs, states = fake_runs(flop, config, {"clear0": first, "clear1": second})
-    tables = sequential.output_figures(flop, TYP, config, runs, states, (("clear0", 5), ("clear1", 5)))
+    finished, states = fake_runs(flop, config, {"clear0": first, "clear1": second})
+    tables = sequential.output_figures(flop, TYP, config, finished, states, (("clear0", 5), ("clear1", 5)))
     assert tables["Q"].delay["fall"][2][2] == pytest.approx(0.4)
     assert tables["QN"].delay["rise"][4][0] == pytest.approx(0.4)
     assert set(tables["Q"].delay) == {"fall"} and set(tables["QN"].delay) == {"rise"}
@@ -343,7 +305,89 @@ def test_run_without_a_measurement_fails(flop, config, tmp_path):
     text, names = sequential.reference_deck(flop, TYP, config, config["clock_slews_ns"])
     dropped = "\n".join(line for line in text.splitlines() if not line.startswith("meas tran reference_3 ")) + "\n"
     with pytest.raises(CharacteriseError, match="no value of reference_3"):
-        characterise.simulate(tmp_path / "dropped", dropped, names)
+        runs.simulate(tmp_path / "dropped", dropped, names)
+
+
+def test_candidate_run_without_the_delay_measure_fails(flop, config, references, tmp_path):
+    point = Point("setup", "rise", "D", SLEW, SLEW)
+    reference = reference_of(flop, config, point, references)
+    text, names = sequential.candidate_deck(flop, TYP, config, point, 0.5, reference)
+    dropped = "\n".join(line for line in text.splitlines() if not line.startswith("meas tran delay ")) + "\n"
+    with pytest.raises(CharacteriseError, match="no value of delay"):
+        runs.simulate(tmp_path / "dropped", dropped, names, ("delay",))
+
+
+def test_stepped_search_and_bisection_agree_on_one_setup_point(flop, config, pool, references, tmp_path):
+    """The rising setup of the middle point by both searches from the first bracket's middle, each on its own
+    folder; both return the passing end of a bracket no wider than the resolution around the same edge."""
+    point = Point("setup", "rise", "D", SLEW, SLEW)
+    reference = reference_of(flop, config, point, references)
+    counts = {"step": 0, "bisection": 0}
+
+    def counted(judged, name):
+        def run(value):
+            counts[name] += 1
+            return judged(value)
+        return run
+
+    margins = sequential.margin_function(flop, TYP, config, point, tmp_path / "step", pool, reference)
+    stepped = search.step_edge(counted(margins, "step"), config["start_ns"], config).value
+    passes = sequential.passes_function(flop, TYP, config, point, tmp_path / "bisection", pool, reference)
+    low, high = config["first_bracket_ns"]
+    bisected = search.find_edge(counted(passes, "bisection"), (low + high) / 2, (high - low) / 2, config)
+    assert abs(stepped - bisected) <= config["resolution_ns"]
+    assert counts["step"] < counts["bisection"]
+
+
+# margins on made-up values
+
+@pytest.mark.parametrize("share, passes", [(0.999, True), (1.001, False)])
+def test_margin_is_the_push_out_over_its_limit(flop, config, share, passes):
+    point = Point("setup", "rise", "D", SLEW, SLEW)
+    reference = 0.25
+    delay = share * (1 + config["push_out"]) * reference
+    found = sequential.margin(flop, config, point, {"final_0": TYP.vdd, "delay": delay * 1e-9}, TYP.vdd, reference)
+    assert found == pytest.approx((delay / reference - 1) / config["push_out"] - 1)
+    assert (found <= 0) == passes
+    # a delay at its reference shows none of the limit
+    assert sequential.margin(flop, config, point, {"final_0": TYP.vdd, "delay": reference * 1e-9}, TYP.vdd,
+                             reference) == pytest.approx(-1.0)
+
+
+def test_margin_without_a_switched_output_or_a_delay(flop, config):
+    point = Point("hold", "rise", "D", SLEW, SLEW)
+    # the output ends at the wrong rail: nothing to step on
+    assert sequential.margin(flop, config, point, {"final_0": TYP.vdd, "delay": None}, TYP.vdd, 0.3) is None
+    with pytest.raises(CharacteriseError, match="ends at its rail but no clock to output delay was measured"):
+        sequential.margin(flop, config, point, {"final_0": 0.0, "delay": None}, TYP.vdd, 0.3, "run")
+
+
+@pytest.mark.parametrize("name", ["output_max", "master_min", "slave_min"])
+def test_removal_margin_takes_the_largest_excursion(flop, config, name):
+    point = Point("removal", "rise", "RESET_B", SLEW, SLEW)
+    limit = config["glitch"] * TYP.vdd
+    clean = {"output_max": 0.0, "master_min": TYP.vdd, "slave_min": TYP.vdd}
+    for share, passes in ((0.99, True), (1.01, False)):
+        values = clean | {name: share * limit if name == "output_max" else TYP.vdd - share * limit}
+        found = sequential.margin(flop, config, point, values, TYP.vdd)
+        assert found == pytest.approx(share - 1)
+        assert (found <= 0) == passes == sequential.judge(flop, config, point, values, TYP.vdd)
+    # a node swung past the whole supply counts as the whole supply
+    assert sequential.margin(flop, config, point, clean | {name: 1.1 * TYP.vdd if name == "output_max" else -0.1},
+                             TYP.vdd) == pytest.approx(1 / config["glitch"] - 1)
+
+
+def test_failed_optional_measure_reads_as_none_and_a_missing_one_fails():
+    failed = ("Error: measure  delay  trig(TARG) : out of interval\n"
+              " meas tran delay trig v(clk_0) val=0.6 rise=1 targ v(q_0) val=0.6 rise=1 failed!\n"
+              "final_0             =  1.200000e+00\n")
+    assert runs.read_values(failed, ["final_0", "delay"], "run", ("delay",)) == {"final_0": 1.2, "delay": None}
+    with pytest.raises(runs.Unfinished, match="out of interval"):
+        runs.read_values(failed, ["final_0", "delay"], "run")
+    with pytest.raises(CharacteriseError, match="no value of delay"):
+        runs.read_values("final_0             =  1.200000e+00\n", ["final_0", "delay"], "run", ("delay",))
+    with pytest.raises(CharacteriseError, match="could not find"):
+        runs.read_values(failed + "Error: could not find include file x\n", ["final_0", "delay"], "run", ("delay",))
 
 
 # liberty from made-up figures
@@ -352,7 +396,7 @@ def made_up(flop, config):
     """Figures with distinct made-up values, so that a value in the wrong place shows."""
     grid = lambda base: [[base + 0.01 * s + 0.001 * k for k in range(5)] for s in range(5)]  # noqa: E731
     small = lambda base: [[base + 0.01 * i + 0.001 * j for j in range(3)] for i in range(3)]  # noqa: E731
-    tables = lambda edges, base: characterise.Tables({e: grid(base) for e in edges}, {e: grid(base / 2) for e in edges},  # noqa: E731
+    tables = lambda edges, base: runs.Tables({e: grid(base) for e in edges}, {e: grid(base / 2) for e in edges},  # noqa: E731
                                                      {e: grid(base / 100) for e in edges}, {})
     arcs = {("CLK", "Q"): tables(("rise", "fall"), 0.2), ("CLK", "QN"): tables(("rise", "fall"), 0.25),
             ("RESET_B", "Q"): tables(("fall",), 0.3), ("RESET_B", "QN"): tables(("rise",), 0.35)}

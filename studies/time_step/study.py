@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from chirb import characterise  # noqa: E402
+from chirb import logic, runs  # noqa: E402
 
 # the production settings of spec/characterisation.toml, and one step coarser in each of three directions
 CANDIDATES = {
@@ -30,9 +30,9 @@ def measured(cell, corner, arc, side, slew, config, folder, lightest=False):
     loads = [load * cell.drive for load in config["loads_pf"][:1 if lightest else None]]
     began = time.time()
     try:
-        values, windows = characterise.timing_run(cell, corner, arc, side, slew, loads, config, folder)
-        figures = characterise.run_figures(values, windows, corner, arc, loads, folder)
-    except characterise.CharacteriseError as error:
+        values, windows = logic.timing_run(cell, corner, arc, side, slew, loads, config, folder)
+        figures = logic.run_figures(values, windows, corner, arc, loads, folder)
+    except runs.CharacteriseError as error:
         # a setting that breaks a run is reported as such, not left out
         print(f"failed: {error}", file=sys.stderr)
         figures = None
@@ -43,7 +43,7 @@ def compare(fine, other):
     """The worst share of the allowance of the delays and slews, and of the energies."""
     if other is None:
         return float("inf"), float("inf")
-    found = characterise.accuracy(fine, other)
+    found = logic.accuracy(fine, other)
     return (max(share for kind, share, _ in found if kind != "energy"),
             max(share for kind, share, _ in found if kind == "energy"))
 
@@ -59,20 +59,20 @@ def main(argv=None):
     candidates = dict(CANDIDATES)
     if args.setting:
         candidates = {name: tuple(float(x) for x in numbers) for name, *numbers in (text.split(",") for text in args.setting)}
-    fine, production = characterise.settings(fine=True), characterise.settings()
-    corners = [c for c in characterise.corners() if not args.corner or c.name in args.corner]
+    fine, production = runs.settings(fine=True), runs.settings()
+    corners = [c for c in runs.corners() if not args.corner or c.name in args.corner]
     netlists = ROOT / "build" / "extracted"
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
         for corner in corners:
-            for name in characterise.LOGIC_CELLS:
-                cell = characterise.load_cell(name, netlists)
-                for arc in characterise.arcs(cell):
+            for name in runs.LOGIC_CELLS:
+                cell = runs.load_cell(name, netlists)
+                for arc in logic.arcs(cell):
                     for n, side in enumerate(arc.sides):
                         for s, slew in enumerate(fine["slews_ns"]):
                             point = (corner.name, name, arc.pin, n, s)
                             settings = {"fine": fine} | {
-                                label: production if values is None else fine | dict(zip(characterise.STEP_KEYS, values))
+                                label: production if values is None else fine | dict(zip(runs.STEP_KEYS, values))
                                 for label, values in candidates.items()}
                             for label, config in settings.items():
                                 folder = Path(args.out) / corner.name / f"{name}_{arc.pin}_side{n}_slew{s}_{label}"

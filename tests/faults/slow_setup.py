@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from chirb import characterise, liberty, sequential  # noqa: E402
+from chirb import runs, search, sequential  # noqa: E402
 
 CELL = "DFFR_X1"
 # the table point at which the lowered entry is set: D slew index 1, CLK slew index 0
@@ -37,16 +37,16 @@ def entries(text):
 
 def capture_edge(corner, stated, folder):
     """The setup below which DFFR_X1 no longer captures a falling D at the table point, by bisection."""
-    config = characterise.settings()
+    config = runs.settings()
     flop = sequential.load(CELL, ROOT / "build" / "extracted")
     point = sequential.Point("setup", "fall", "D", config["constrained_slews_ns"][ROW], config["clock_slews_ns"][COLUMN])
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         passes = sequential.passes_function(flop, corner, config, point, folder, pool)
-        return sequential.find_edge(passes, stated, config["bracket_ns"], config)
+        return search.find_edge(passes, stated, config["bracket_ns"], config)
 
 
 head, diffs = [], []
-corners = {corner.name: corner for corner in characterise.corners()}
+corners = {corner.name: corner for corner in runs.corners()}
 for name, nominal in POINTS.items():
     path = f"lib/chirb_{name}.lib"
     text = (ROOT / path).read_text()

@@ -7,10 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from .characterise import NUMBER, BenchError, CharacteriseError, simulate
-from .characterise import bench_environment as environment
+from ..runs import NUMBER, ROOT, BenchError, simulate
+from . import bench_main, environment
 
-ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block"
 DESIGN = "chirb_block"
 CLOCK_PORT = "clk"
@@ -310,44 +309,41 @@ def figures(simulated, reported, pair):
             "skew_error_ps": abs(skew(simulated, pair) - skew(reported, pair)) * 1000}
 
 
-def main():
+def signoff_lines():
     start = time.monotonic()
-    try:
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        corner = environment("SIGNOFF_CORNER")
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        vdd, vpw, vnw = (float(environment(f"SIGNOFF_{name}")) for name in ("VDD", "VPW", "VNW"))
-        for path in (header, netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    corner = environment("SIGNOFF_CORNER")
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    vdd, vpw, vnw = (float(environment(f"SIGNOFF_{name}")) for name in ("VDD", "VPW", "VNW"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
 
-        # OpenSTA at the corner's own Liberty
-        slew, reported = run_sta(folder / "sta", ROOT / "lib" / f"chirb_{corner}.lib")
-        pair = extremes(reported)
+    # OpenSTA at the corner's own Liberty
+    slew, reported = run_sta(folder / "sta", ROOT / "lib" / f"chirb_{corner}.lib")
+    pair = extremes(reported)
 
-        # ngspice on the extracted cells and the routed wires
-        nets = read_spef(BLOCK / "block.spef")
-        text, names = deck(f"clock_branches, {pair[0]} and {pair[1]}, {corner}", f".include {header}\n",
-                           netlist, nets, pair, slew, vdd, vpw, vnw, subcircuits(netlist))
-        values = simulate(folder / "tree", text, names)
-        simulated = {register: values[f"arrival_{k}"] * 1e9 for k, register in enumerate(pair)}
-        for register, arrival in simulated.items():
-            if not arrival > 0:
-                raise BenchError(f"the simulated arrival at {register} is {arrival:g} ns")
-        result = figures(simulated, reported, pair)
-    except (CharacteriseError, OSError, ValueError) as error:
-        print(f"clock_branches: {error}", file=sys.stderr)
-        return 1
+    # ngspice on the extracted cells and the routed wires
+    nets = read_spef(BLOCK / "block.spef")
+    text, names = deck(f"clock_branches, {pair[0]} and {pair[1]}, {corner}", f".include {header}\n",
+                       netlist, nets, pair, slew, vdd, vpw, vnw, subcircuits(netlist))
+    values = simulate(folder / "tree", text, names)
+    simulated = {register: values[f"arrival_{k}"] * 1e9 for k, register in enumerate(pair)}
+    for register, arrival in simulated.items():
+        if not arrival > 0:
+            raise BenchError(f"the simulated arrival at {register} is {arrival:g} ns")
+    result = figures(simulated, reported, pair)
 
-    for role, register in zip(("earliest", "latest"), pair):
-        print(f"* {role} {register}: OpenSTA {reported[register] * 1000:.2f} ps, "
-              f"ngspice {simulated[register] * 1000:.2f} ps")
-    print(f"* skew: OpenSTA {skew(reported, pair) * 1000:.2f} ps, ngspice {skew(simulated, pair) * 1000:.2f} ps, "
-          f"input slew {slew * 1000:.1f} ps, {time.monotonic() - start:.1f} s")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    lines = [f"* {role} {register}: OpenSTA {reported[register] * 1000:.2f} ps, ngspice {simulated[register] * 1000:.2f} ps"
+             for role, register in zip(("earliest", "latest"), pair)]
+    lines.append(f"* skew: OpenSTA {skew(reported, pair) * 1000:.2f} ps, ngspice {skew(simulated, pair) * 1000:.2f} ps, "
+                 f"input slew {slew * 1000:.1f} ps, {time.monotonic() - start:.1f} s")
+    return lines + [f"{name} = {value:.6g}" for name, value in result.items()]
+
+
+def main():
+    return bench_main("clock_branches", signoff_lines)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """The bias_stress bench of the sign-off, which takes the largest voltage between two terminals of any device of
 the logic cells and the largest forward bias of any junction while the cells switch.
 
-python -m chirb.stress, which the sign-off runs as the bench bias_stress
+python -m chirb.benches.bias_stress, which the sign-off runs as the bench bias_stress
 """
 
 import concurrent.futures
@@ -14,8 +14,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import build, characterise, sequential
-from .characterise import CharacteriseError
+from .. import build, logic, runs, sequential
+from ..runs import CharacteriseError
+from . import bench_main, environment
 
 # The kit's slow, typical and fast corners run at these supplies. The locked corners hold only the first two,
 # so every run checks all three, whatever its own corner.
@@ -48,7 +49,7 @@ class Point:
     bias: str = "bias point"     # the published bias points and ends of the trim path that it stands for
 
     def label(self):
-        return (f"{characterise.MODELS[self.process]} at {TEMPERATURES[self.process]:g} C, VDD {self.vdd:.2f} V, "
+        return (f"{runs.MODELS[self.process]} at {TEMPERATURES[self.process]:g} C, VDD {self.vdd:.2f} V, "
                 f"{self.bias} (VPW {self.vpw:+.2f} V, VNW {self.vnw:.2f} V)")
 
 
@@ -95,7 +96,7 @@ class CellResult:
 
 # limit and bias points
 
-def stress_limit(path=characterise.LIMITS):
+def stress_limit(path=runs.LIMITS):
     """The largest terminal voltage that the specification's row allows, in V."""
     rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == ROW]
     if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
@@ -152,9 +153,9 @@ def process_header(header, process):
     if len(found) != 1:
         raise CharacteriseError(f"the header holds {len(found)} .lib lines of cornerMOSlv.lib, not one")
     written, section = found[0]
-    if section.lower() not in characterise.MODELS.values():
+    if section.lower() not in runs.MODELS.values():
         raise CharacteriseError(f"the header's cornerMOSlv.lib section {section} is none of the kit's plain "
-                                f"sections {sorted(characterise.MODELS.values())}")
+                                f"sections {sorted(runs.MODELS.values())}")
     if process not in TEMPERATURES:
         raise CharacteriseError(f"process {process!r} has no temperature; the bench knows {sorted(TEMPERATURES)}")
     path = model_file(written)
@@ -162,7 +163,7 @@ def process_header(header, process):
         sections = {name.lower() for name in re.findall(r"(?im)^\s*\.lib\s+(\S+)\s*$", path.read_text())}
     except OSError as error:
         raise CharacteriseError(f"{path}: the header's model file cannot be read ({error.strerror})") from None
-    wanted = characterise.MODELS[process]
+    wanted = runs.MODELS[process]
     if wanted not in sections:
         raise CharacteriseError(f"{path}: no section {wanted} for process {process}")
     if re.search(r"(?im)^\s*\.options?\b.*\btemp\s*=", header):
@@ -260,11 +261,11 @@ def plan_of(name, netlists):
         levels = flipflop_levels(flop)
         return levels, flipflop_outputs(flop, levels)
     if "function" in options:
-        cell = characterise.load_cell(name, netlists)
+        cell = runs.load_cell(name, netlists)
         if len(cell.outputs) != 1:
             raise CharacteriseError(f"{name}: a cell with a function must have one output")
         levels = combinational_levels(cell.inputs)
-        return levels, [{cell.outputs[0]: int(characterise.evaluate(cell.function, level))} for level in levels]
+        return levels, [{cell.outputs[0]: int(logic.evaluate(cell.function, level))} for level in levels]
     raise CharacteriseError(f"cells/{name}/cell.toml: {name} is neither a function nor a flip-flop")
 
 
@@ -306,7 +307,7 @@ def bench(netlist, cells):
     slots = max(len(levels) for levels, _ in plans.values())
     for name, (levels, outputs) in plans.items():
         ports = ports_of(netlist, name)
-        cell = characterise.load_cell(name, netlists)
+        cell = runs.load_cell(name, netlists)
         if tuple(p.upper() for p in ports) != tuple(p.upper() for p in cell.ports):
             raise CharacteriseError(f"{netlist}: {name} has ports {ports}, its CDL {cell.ports}")
         nets = rails | {pin: f"{name}_{pin}".lower() for pin in cell.inputs + cell.outputs}
@@ -449,12 +450,12 @@ def measure(header, netlist, cells, points, out, workers=WORKERS):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs, order = [], []
         for (process, vdd), group in groups.items():
-            section = characterise.MODELS[process]
+            section = runs.MODELS[process]
             title = (f"* bias_stress: every logic cell switching, {section} at {TEMPERATURES[process]:g} C, "
                      f"VDD {vdd:.2f} V, every bias point\n")
             text, names = control(bench_, group, len(order))
             folder = Path(out) / f"{section}_{vdd:.2f}V".replace(".", "p")
-            jobs.append(pool.submit(characterise.simulate, folder, title + headers[process] + bench_.circuit + text,
+            jobs.append(pool.submit(runs.simulate, folder, title + headers[process] + bench_.circuit + text,
                                     names))
             order += group
         values = {}
@@ -464,13 +465,13 @@ def measure(header, netlist, cells, points, out, workers=WORKERS):
     return cell_results(bench_, order, values, cells)
 
 
-def run(header, netlists, out, cells=None, workers=WORKERS, limits=characterise.LIMITS):
+def run(header, netlists, out, cells=None, workers=WORKERS, limits=runs.LIMITS):
     """The whole bench: every logic cell (LOGIC_CELLS and FLIPFLOPS unless cells names others) under the kit's
     slow, typical and fast models, each at 1.08, 1.20 and 1.32 V, against every published bias point and both
     ends of the trim path.
 
     header is the text of a deck header with one .lib line of cornerMOSlv.lib (the sign-off's $SIGNOFF_HEADER,
-    or characterise.header of a corner). netlists are the SPICE files that hold the cells and INV_X1, joined
+    or runs.header of a corner). netlists are the SPICE files that hold the cells and INV_X1, joined
     into out/cells.spice when there are several. out is the run folder, and workers the number of ngspice runs
     at once.
 
@@ -481,7 +482,7 @@ def run(header, netlists, out, cells=None, workers=WORKERS, limits=characterise.
     bias point), device (its instance, cell, name and role) and terminals, and describe() and
     describe_junction() put them in words. A failed or unreadable run raises CharacteriseError.
     """
-    cells = list(cells or characterise.LOGIC_CELLS + characterise.FLIPFLOPS)
+    cells = list(cells or runs.LOGIC_CELLS + runs.FLIPFLOPS)
     netlists = [Path(path) for path in ([netlists] if isinstance(netlists, (str, Path)) else netlists)]
     if not netlists:
         raise CharacteriseError("no netlist to run")
@@ -490,29 +491,29 @@ def run(header, netlists, out, cells=None, workers=WORKERS, limits=characterise.
         Path(out).mkdir(parents=True, exist_ok=True)
         netlist = Path(out) / "cells.spice"
         netlist.write_text("".join(path.read_text() + "\n" for path in netlists))
-    return measure(header, netlist, cells, bias_points(characterise.corners(limits)), out, workers)
+    return measure(header, netlist, cells, bias_points(runs.corners(limits)), out, workers)
+
+
+def signoff_lines():
+    header = Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    out = Path(environment("SIGNOFF_DIR"))
+    limit = stress_limit()
+    results = run(header, netlist, out)
+    terminal, forward = largest(results, "terminal"), largest(results, "forward")
+    lines = []
+    for name, result in results.items():
+        lines.append(f"* {name}, largest terminal voltage {result.terminal.volts:.4f} V: {result.terminal.describe()}")
+        lines.append(f"* {name}, largest forward bias {result.forward.volts:.4f} V: {result.forward.describe_junction()}")
+    return lines + [f"* largest terminal voltage {terminal.volts:.4f} V: {terminal.describe()}",
+                    f"* largest forward bias {forward.volts:.4f} V: {forward.describe_junction()}",
+                    f"* over the specification's {limit:g} V: {', '.join(over_limit(results, limit)) or 'no cell'}",
+                    f"max_terminal_v = {terminal.volts:.4f}",
+                    f"max_forward_v = {forward.volts:.4f}"]
 
 
 def main():
-    try:
-        header = Path(characterise.bench_environment("SIGNOFF_HEADER")).read_text()
-        netlist = Path(characterise.bench_environment("SIGNOFF_NETLIST"))
-        out = Path(characterise.bench_environment("SIGNOFF_DIR"))
-        limit = stress_limit()
-        results = run(header, netlist, out)
-        terminal, forward = largest(results, "terminal"), largest(results, "forward")
-    except (CharacteriseError, OSError) as error:
-        print(f"bias_stress: {error}", file=sys.stderr)
-        return 1
-    for name, result in results.items():
-        print(f"* {name}, largest terminal voltage {result.terminal.volts:.4f} V: {result.terminal.describe()}")
-        print(f"* {name}, largest forward bias {result.forward.volts:.4f} V: {result.forward.describe_junction()}")
-    print(f"* largest terminal voltage {terminal.volts:.4f} V: {terminal.describe()}")
-    print(f"* largest forward bias {forward.volts:.4f} V: {forward.describe_junction()}")
-    print(f"* over the specification's {limit:g} V: {', '.join(over_limit(results, limit)) or 'no cell'}")
-    print(f"max_terminal_v = {terminal.volts:.4f}")
-    print(f"max_forward_v = {forward.volts:.4f}")
-    return 0
+    return bench_main(ROW, signoff_lines)
 
 
 if __name__ == "__main__":

@@ -1,19 +1,19 @@
-"""make sweep: the bias_sweep chain along the trim path and with each well moved alone, into reports/bias_sweep.md."""
+"""make sweep: the bias_sweep chain along the trim path and with each well moved alone, into reports/bias_sweep.md.
+
+python -m chirb.benches.bias_sweep_report
+"""
 
 import concurrent.futures
 import datetime
 import os
 import subprocess
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import bias_sweep  # noqa: E402
-from bias_sweep import EDGES, ROOT, SEGMENT_NETLIST, STEP_V  # noqa: E402
-from chirb.characterise import CharacteriseError, Corner, corners, header  # noqa: E402
-from chirb import characterise, stress  # noqa: E402
-from chirb.stress import stress_limit  # noqa: E402
+from .. import runs
+from ..runs import ROOT, CharacteriseError, Corner, corners, header
+from . import bench_main, bias_stress, bias_sweep
+from .bias_stress import stress_limit
+from .bias_sweep import SEGMENT_NETLIST, STEP_V
 
 OUT = ROOT / "build" / "sweep"
 REPORT = ROOT / "reports" / "bias_sweep.md"
@@ -171,14 +171,14 @@ def report(results, limit, started, seconds, cores, forward=None):
 def transient_forward(out):
     """The bias_stress bench's largest transient forward bias of each logic cell, as the report's lines."""
     nominal = next(c for c in corners() if c.name.endswith("_nominal"))
-    cells = characterise.LOGIC_CELLS + characterise.FLIPFLOPS
+    cells = runs.LOGIC_CELLS + runs.FLIPFLOPS
     extracted = ROOT / "build" / "extracted"
     netlists = [extracted / f"{name}.spice" for name in dict.fromkeys(["INV_X1", *cells])]
     missing = [str(path) for path in netlists if not path.is_file()]
     if missing:
         raise CharacteriseError(f"{', '.join(missing)} missing; make extract writes them")
-    found = stress.run(header(nominal), netlists, out, cells, WORKERS)
-    lines = [f"The bias_stress bench (chirb/stress.py) switches every logic cell under the kit's slow, typical and fast "
+    found = bias_stress.run(header(nominal), netlists, out, cells, WORKERS)
+    lines = [f"The bias_stress bench (chirb/benches/bias_stress.py) switches every logic cell under the kit's slow, typical and fast "
              f"models at 1.08, 1.20 and 1.32 V at every published bias point, as the sign-off runs it. The table gives "
              f"the largest forward bias that any drain or source junction of the cell, its drivers or its loads "
              f"reaches in transients (VPW above an NMOS node, a PMOS node above VNW), beside the static limit of "
@@ -192,31 +192,28 @@ def transient_forward(out):
     return lines
 
 
-def main():
+def written_lines():
     if not SEGMENT_NETLIST.is_file():
-        print(f"bias_sweep_report: {SEGMENT_NETLIST} is missing; make kpex writes it", file=sys.stderr)
-        return 1
+        raise CharacteriseError(f"{SEGMENT_NETLIST} is missing; make kpex writes it")
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     cores = ",".join(str(core) for core in sorted(os.sched_getaffinity(0)))
     clock = datetime.datetime.now()
-    try:
-        limit = stress_limit()
-        selected = sweep_corners()
-        plans = {(c.name, kind): sweep_points(c, limit, kind) for c in selected for kind in SWEEPS}
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {(c.name, kind): pool.submit(run_sweep, c, kind, plans[c.name, kind])
-                    for c in selected for kind in SWEEPS}
-            results = [(c, {kind: (plans[c.name, kind], jobs[c.name, kind].result()) for kind in SWEEPS})
-                       for c in selected]
-        forward = transient_forward(OUT / "stress")
-        seconds = (datetime.datetime.now() - clock).total_seconds()
-        text = report(results, limit, started, seconds, cores, forward)
-    except (CharacteriseError, OSError, ValueError) as error:
-        print(f"bias_sweep_report: {error}", file=sys.stderr)
-        return 1
-    REPORT.write_text(text)
-    print(f"wrote {REPORT}")
-    return 0
+    limit = stress_limit()
+    selected = sweep_corners()
+    plans = {(c.name, kind): sweep_points(c, limit, kind) for c in selected for kind in SWEEPS}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {(c.name, kind): pool.submit(run_sweep, c, kind, plans[c.name, kind])
+                for c in selected for kind in SWEEPS}
+        results = [(c, {kind: (plans[c.name, kind], jobs[c.name, kind].result()) for kind in SWEEPS})
+                   for c in selected]
+    forward = transient_forward(OUT / "stress")
+    seconds = (datetime.datetime.now() - clock).total_seconds()
+    REPORT.write_text(report(results, limit, started, seconds, cores, forward))
+    return [f"wrote {REPORT}"]
+
+
+def main():
+    return bench_main("bias_sweep_report", written_lines)
 
 
 if __name__ == "__main__":

@@ -5,12 +5,9 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from chirb import kpex  # noqa: E402
-from chirb.characterise import LIMITS, BenchError, CharacteriseError, corners, simulate  # noqa: E402
-from chirb.characterise import bench_environment as environment  # noqa: E402
+from .. import kpex
+from ..runs import LIMITS, ROOT, BenchError, corners, simulate
+from . import bench_main, environment
 
 SEGMENT_NETLIST = ROOT / "build" / "kpex" / f"{kpex.SEGMENT}.spice"
 # input edge, 20 % to 80 % of the supply, and output load: the middle slew of the Liberty tables
@@ -175,30 +172,27 @@ def printed(sweep, vdd, segment, library, figures):
     return lines
 
 
+def signoff_lines():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header_path = Path(environment("SIGNOFF_HEADER"))
+    netlists = [Path(part) for part in re.split(rf"[\s{os.pathsep}]+", environment("SIGNOFF_NETLIST")) if part]
+    vdd = float(environment("SIGNOFF_VDD"))
+    corner = environment("SIGNOFF_CORNER")
+    for path in [header_path, SEGMENT_NETLIST, *netlists]:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing" + ("; make kpex writes it" if path == SEGMENT_NETLIST else ""))
+    header = f".include {header_path.resolve()}\n"
+    sweep = trim_path()
+
+    segment = run(folder / "kpex", f"bias_sweep, klayout-pex segment, {corner}", header, [SEGMENT_NETLIST],
+                  segment_chain(SEGMENT_NETLIST), vdd, trim_points(vdd, sweep))
+    library = run(folder / "extracted", f"bias_sweep, signoff extract netlists, {corner}", header,
+                  [path.resolve() for path in netlists], library_chain(netlists), vdd, [(NOMINAL, vdd)])
+    return printed(sweep, vdd, segment, library, judged(sweep, segment))
+
+
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header_path = Path(environment("SIGNOFF_HEADER"))
-        netlists = [Path(part) for part in re.split(rf"[\s{os.pathsep}]+", environment("SIGNOFF_NETLIST")) if part]
-        vdd = float(environment("SIGNOFF_VDD"))
-        corner = environment("SIGNOFF_CORNER")
-        for path in [header_path, SEGMENT_NETLIST, *netlists]:
-            if not path.is_file():
-                raise BenchError(f"{path} is missing" + ("; make kpex writes it" if path == SEGMENT_NETLIST else ""))
-        header = f".include {header_path.resolve()}\n"
-        sweep = trim_path()
-
-        segment = run(folder / "kpex", f"bias_sweep, klayout-pex segment, {corner}", header, [SEGMENT_NETLIST],
-                      segment_chain(SEGMENT_NETLIST), vdd, trim_points(vdd, sweep))
-        library = run(folder / "extracted", f"bias_sweep, signoff extract netlists, {corner}", header,
-                      [path.resolve() for path in netlists], library_chain(netlists), vdd, [(NOMINAL, vdd)])
-        figures = judged(sweep, segment)
-    except (CharacteriseError, OSError, ValueError) as error:
-        print(f"bias_sweep: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(printed(sweep, vdd, segment, library, figures)))
-    return 0
+    return bench_main("bias_sweep", signoff_lines)
 
 
 if __name__ == "__main__":
