@@ -83,11 +83,10 @@ KEYS = {
     "simulation": {"hold_ns": float, "hold_ns_per_pf": float, "step_per_ramp": float, "step_min_ns": float,
                    "step_max_ns": float, "reltol": float, "trtol": float, "chgtol": float},
     "constraints": {"constrained_slews_ns": list, "clock_slews_ns": list, "load_pf": float, "lead_ns": float,
-                    "push_out": float, "glitch": float, "removal_margin_ns": float,
-                    "width_margin_ns": float, "resolution_ns": float, "bisection_count": int,
-                    "first_bracket_ns": list, "start_ns": float, "bracket_ns": float, "widen_count": int,
-                    "step_count": int,
-                    "monotonic_share": float, "floor_share": float},
+                    "push_out": float, "glitch": float, "removal_margin_ns": float, "width_margin_ns": float,
+                    "resolution_ns": float, "bisection_count": int, "first_bracket_ns": list, "start_ns": float,
+                    "bracket_ns": float, "widen_count": int, "step_count": int, "monotonic_share": float,
+                    "floor_share": float},
 }
 STEP_KEYS = ("step_per_ramp", "step_min_ns", "step_max_ns", "reltol", "trtol", "chgtol")
 

@@ -33,7 +33,7 @@ First findings
      - ``test_sequential.py::test_clock_to_output_at_the_stated_constraint`` simulates CLK to Q of DFFR_X1 at the stated setup and hold of one table point and holds it within the 10 % push-out of its value far from the clock; ``test_push_out_limit`` holds the judgement just inside and just past 10 %; ``test_setup_against_a_plain_sweep`` compares one setup with a plain sweep of the data edge; the delay measurement is held to the hand calculation by ``test_characterise.py::test_rc_delay_and_slew_against_hand_calculation`` (0.69 RC and ln 4 RC, with unequal rise and fall resistances so that a swapped edge fails); the sign-off's arcs check simulates each constraint of DFFR_X1 at one table point at all six corner and bias points
    * - 7
      - klayout-pex netlists under renamed subcircuits for the bias benches
-     - ``make kpex`` writes the klayout-pex netlist of the bench segment under SEGMENT_KPEX; the sign-off's bias_sweep bench (benches/bias_sweep.py) simulates the chain on it at typ and slow, and ``test_bias_sweep.py::test_nominal_delay_matches_the_signoff_extraction`` compares its nominal delays with the netlists of ``signoff extract`` tightly enough to catch a factor of 2 or a swapped edge
+     - ``make kpex`` writes the klayout-pex netlist of the bench segment under SEGMENT_KPEX; the sign-off's bias_sweep bench (chirb/benches/bias_sweep.py) simulates the chain on it at typ and slow, and ``test_bias_sweep.py::test_nominal_delay_matches_the_signoff_extraction`` compares its nominal delays with the netlists of ``signoff extract`` tightly enough to catch a factor of 2 or a swapped edge
    * - 8
      - the ISOSEG test structure, whose BIASTAP ntap1 is the ring's only contact
      - the [[fault]] ring_contact, which leaves out that contact in ISOSEG's copy of BIASTAP and is caught by the sign-off's lvs of ISOSEG (the ring and the PMOS body float); ``test_isoseg.py::test_ring_has_exactly_one_contact`` and ``test_pmos_body_is_on_the_ring`` hold the structure to its purpose
@@ -103,10 +103,10 @@ The third reading studied the bias rows on the klayout-pex chain and the extract
      - covered by
    * - 16
      - a trim domain moves both wells: speed-up VPW +0.3 V with VNW at VDD - 0.3 V, slow-down VPW -0.05 V with VNW at VDD + 0.05 V
-     - the locked corners carry both wells at each bias point, and the sign-off's arcs check simulates each of the six Liberty files at its own wells; the sign-off's bias_sweep bench (benches/bias_sweep.py) steps the trim path with VNW = VDD - VPW at typ and slow and reports the smaller edge's range; ``test_bias_sweep.py::test_the_trim_path_moves_both_wells`` and ``test_the_deck_sets_both_wells_at_every_point`` hold the deck to it; ``test_liberty.py::test_delay_falls_from_slowdown_to_speedup`` holds both edges of every logic cell at every table point in the order slow-down, nominal, speed-up
+     - the locked corners carry both wells at each bias point, and the sign-off's arcs check simulates each of the six Liberty files at its own wells; the sign-off's bias_sweep bench (chirb/benches/bias_sweep.py) steps the trim path with VNW = VDD - VPW at typ and slow and reports the smaller edge's range; ``test_bias_sweep.py::test_the_trim_path_moves_both_wells`` and ``test_the_deck_sets_both_wells_at_every_point`` hold the deck to it; ``test_liberty.py::test_delay_falls_from_slowdown_to_speedup`` holds both edges of every logic cell at every table point in the order slow-down, nominal, speed-up
    * - 17
      - slow-down reverse bias of 0.05 V; the bias_stress bench runs the slow, typical and fast models at 1.08, 1.20 and 1.32 V against every bias point; NAND2_X1's stack node is mended in its circuit
-     - the sign-off's bias_stress bench (chirb/stress.py), with ``test_bias_stress.py::test_every_process_and_supply_meets_every_published_point``, ``test_every_process_runs_its_own_models_at_its_own_temperature`` (each deck read back for its model section and temperature) and ``test_just_under_the_limit_passes_and_just_over_fails`` (1.599 and 1.601 V); DFFR_X1's slave keeper is not built yet (the redesign of DFFR_X1), so the row stays open in signoff/pending with its figure
+     - the sign-off's bias_stress bench (chirb/benches/bias_stress.py), with ``test_bias_stress.py::test_every_process_and_supply_meets_every_published_point``, ``test_every_process_runs_its_own_models_at_its_own_temperature`` (each deck read back for its model section and temperature) and ``test_just_under_the_limit_passes_and_just_over_fails`` (1.599 and 1.601 V); DFFR_X1's slave keeper is not built yet (the redesign of DFFR_X1), so the row stays open in signoff/pending with its figure
    * - 18
      - DFFR_X1 with D buffered, clock drivers sized for their wiring, Q and QN buffered, and a slave keeper with no floating node
      - not built yet (the redesign of DFFR_X1)

@@ -22,7 +22,7 @@ Latency and skew are OpenSTA's at typ_1p20V_25C_nominal, on the block's own para
 
 ## Clock branches in ngspice
 
-The clock_branches bench (chirb/branches.py) holds OpenSTA's clock arrivals against a transistor-level simulation of the routed clock tree. At each corner and bias point it runs OpenSTA on 6_final.v, 6_final.sdc and block.spef with that point's own Liberty, and takes the registers with the earliest and the latest rising-edge arrival at CLK. It then builds one ngspice deck of the whole clock tree from the SPEF's connections, at the point's process, supply, temperature, VPW and VNW:
+The clock_branches bench (chirb/benches/clock_branches.py) holds OpenSTA's clock arrivals against a transistor-level simulation of the routed clock tree. At each corner and bias point it runs OpenSTA on 6_final.v, 6_final.sdc and block.spef with that point's own Liberty, and takes the registers with the earliest and the latest rising-edge arrival at CLK. It then builds one ngspice deck of the whole clock tree from the SPEF's connections, at the point's process, supply, temperature, VPW and VNW:
 
 - the resistors and capacitors of the five clock nets, with every coupling capacitor grounded on the net's own side as OpenSTA's read_spef does,
 - the five CLKBUF_X4 and all 16 DFFR_X1 on their netlists from `signoff extract`, so every clock pin is loaded by a whole register and the two branches that are not measured still load the root net,
