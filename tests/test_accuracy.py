@@ -43,15 +43,15 @@ def run_all(tmp_path, settings):
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
+def measured(tmp_path_factory):
     settings = {"production": runs.settings(), "fine": runs.settings(fine=True)}
     return run_all(tmp_path_factory.mktemp("accuracy"), settings)
 
 
 @pytest.mark.parametrize("name", runs.LOGIC_CELLS)
-def test_production_settings_hold_the_fine_step(figures, name):
-    problems = [(corner, slew, problem) for cell, corner, slew, label in figures if cell == name and label == "fine"
-                for problem in logic.accuracy_problems(figures[cell, corner, slew, "fine"], figures[cell, corner, slew, "production"])]
+def test_production_settings_hold_the_fine_step(measured, name):
+    problems = [(corner, slew, problem) for cell, corner, slew, label in measured if cell == name and label == "fine"
+                for problem in logic.accuracy_problems(measured[cell, corner, slew, "fine"], measured[cell, corner, slew, "production"])]
     assert problems == []
 
 

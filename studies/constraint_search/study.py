@@ -2,7 +2,7 @@
 searches, at every table point of the chosen corner and bias points, with the runs of each point.
 
 python studies/constraint_search/study.py [--corner NAME ...] [--workers N] [--out DIR]
-python studies/constraint_search/study.py --decks DIR/results.json [--workers N]
+python studies/constraint_search/study.py --decks DIR/results.json [--corner NAME ...] [--workers N]
 
 The second form runs the candidate deck at each found edge and one resolution below it with the time before
 the first edge and after the last one cut, and reports the time of a run and every judgement that changes.
@@ -139,6 +139,8 @@ def decks(args, config, flop):
     corners = {c.name: c for c in runs.corners()}
     cases = []
     for name, tables in found.items():
+        if args.corner and name not in args.corner:
+            continue
         corner = corners[name]
         references = sequential.references(flop, corner, config, Path(args.out) / "decks" / name / "references")
         for table, by_point in tables.items():
