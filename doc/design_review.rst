@@ -115,7 +115,7 @@ The third reading studied the bias rows on the klayout-pex chain and the extract
      - not built yet (the cells and platform steps that OpenROAD needs)
    * - 20
      - one flip-flop per deck, and constraint searches that start from the neighbouring point and step on the measured CLK to Q
-     - not built yet (the flip-flop characterisation within its budget); signoff/pending holds the characterisation time over its budget
+     - ``test_sequential.py::test_stepped_search_and_bisection_agree_on_one_setup_point`` runs one setup point of DFFR_X1 by both searches and holds them within the 2 ps resolution; ``test_search.py::test_edge_outside_the_first_steps_widens_the_search_or_fails``, ``test_clock_to_output_that_is_not_monotonic_fails`` and ``test_missing_measurement_stops_the_search`` hold the search to its failures; studies/constraint_search compares both searches at every table point of the six corner and bias points; the README's build section gives the two-core times, and signoff/pending holds the characterisation time over its budget
    * - 21
      - the gap between two domains holds no row sites, and a check of the routed block finds each domain's nBuLay as its own region
      - not built yet (the two-domain block)
