@@ -46,9 +46,9 @@ module DFFR_X1 (D, CLK, RESET_B, Q, QN);
     (RESET_B => Q) = (0.4171);
     (CLK => QN) = (0.4233, 0.4401);
     (RESET_B => QN) = (0.4494);
-    $recrem(posedge RESET_B, posedge CLK, -0.0747, 0.2111);
-    $setuphold(posedge CLK, negedge D, 0.0863, -0.0262);
-    $setuphold(posedge CLK, posedge D, -0.0093, 0.1676);
+    $recrem(posedge RESET_B, posedge CLK, -0.0747, 0.2112);
+    $setuphold(posedge CLK, negedge D, 0.0873, -0.0255);
+    $setuphold(posedge CLK, posedge D, -0.0085, 0.1678);
   endspecify
 endmodule
 

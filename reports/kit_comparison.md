@@ -100,4 +100,4 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 
 ## Run
 
-This report was written by `python -m chirb.compare` on commit c907198 with uncommitted changes, in 22 s on 3 workers.
+This report was written by `python -m chirb.compare` on commit 0c622c4 with uncommitted changes, in 23 s on 3 workers.
