@@ -38,7 +38,7 @@ WIDTHS = [
     (0.57, 1.12),   # QN
 ]
 # least distance from gate k to gate k + 1 where the wiring needs more room than the devices
-SPACING = {1: 0.6, 4: 0.7, 7: 0.68, 9: 0.6, 15: 0.6}
+SPACING = {1: 0.6, 7: 0.58, 9: 0.6, 15: 0.6}
 
 
 def columns(text):
@@ -294,24 +294,20 @@ def build(path, t=None):
     # RESET_B of the data input: a contact left of its column with the RESET_B pin, and a contact on
     # the half column of m1; both go up to the RESET_B line on Metal2
     reset = []
-    contact = wire.gate_via(x[3], x[3] - finish.PAD_OFFSET, LOW + 0.07)
-    reset.append(contact)
-    track = min(tracks, key=lambda one: abs(one - contact[0]))
-    wire.box("Metal1", track - 0.105, LOW + 0.07 - 0.145, contact[0] + 0.105, pin_y + 0.145)
-    cell.pin("Metal1", "RESET_B", snap(track - 0.105), snap(pin_y - 0.145), snap(track + 0.105), snap(pin_y + 0.145), (track, pin_y))
+    reset.append(wire.gate_via(x[3], x[3] - finish.PAD_OFFSET, LOW + 0.07, grow=2))
     reset.append(wire.gate_via(x[5], x[5], HIGH + 0.045, along_x=True, extend=True, grow=-1))
 
     # D: a contact right of its column, with a tab on the gap's track to a Metal2 track
     contact = finish.gate_contact(cell, x[4], x[4] + finish.PAD_OFFSET, pin_y - 0.13)
-    track = min(one for one in tracks if one > contact.right)
+    track = min(tracks, key=lambda one: abs(one - contact.center().x))
     wire.pin("D", contact, track, pin_y)
 
     # master gate pair: mTG's NMOS half takes clkn from a contact, the keeper gate's PMOS half from a
     # contact left of it, and clkp joins kTG's NMOS half, on the bottom line, to mTG's PMOS half by a bar
     wire.bar(x[8], x[6], BAR_MASTER)
     clkn_drops.append(wire.gate_via(x[6], x[6], LOW - 0.125, grow=2))
-    clkn_drops.append(wire.gate_via(x[8], x[8] - finish.PAD_OFFSET, HIGH - 0.015, extend=True, grow=-2))
-    reset.append(wire.gate_via(x[7], x[7] - 0.06, HIGH - 0.015, extend=True, grow=-2))
+    clkn_drops.append(wire.gate_via(x[8], x[8] - 0.16, HIGH - 0.015, extend=True, grow=-2))
+    reset.append(wire.gate_via(x[7], x[7] - 0.1, HIGH - 0.015, extend=True, grow=-2))
 
     # m2: its NMOS column rises to the row under the PMOS contacts, which joins both PMOS columns,
     # and reaches the master inverter's gate along a low row; mk crosses it on a Metal2 jumper
@@ -337,7 +333,15 @@ def build(path, t=None):
     wire.via(x[14], TAP_UNDER, along_x=True)
     wire.box("Metal1", x[14] - METAL1_AREA / 0.42, TAP_UNDER - 0.105, x[14] + METAL1_AREA / 0.42, TAP_UNDER + 0.105)
     clkn_drops.append((x[14], TAP_UNDER))
-    reset.append(wire.gate_via(x[13], x[13] - 0.14, HIGH - 0.055, extend=True, grow=-1))
+    contact_x, contact_y = wire.gate_via(x[13], x[13] - 0.14, HIGH - 0.055, extend=True, grow=-1)
+    reset.append((contact_x, contact_y))
+    track = min(tracks, key=lambda one: abs(one - contact_x))
+    half_x, half_y = RULES["V1.a"] / 2 + RULES["V1.c1"], RULES["V1.a"] / 2 + RULES["V1.c"]
+    reset_y = t.metal1_tracks()[4]
+    wire.box("Metal1", min(track - half_x, contact_x - half_y), contact_y - half_y, max(track + half_x, contact_x + half_y),
+             reset_y + half_y)
+    cell.pin("Metal1", "RESET_B", snap(track - half_x), snap(reset_y - half_y), snap(track + half_x), snap(reset_y + half_y),
+             (track, reset_y))
 
     # s1: its NMOS and PMOS columns meet on the row under the PMOS contacts; it reaches the slave
     # inverter's gate along a low row, crossing sk on a Metal2 jumper, and the Q and QN drivers'
@@ -370,7 +374,7 @@ def build(path, t=None):
     # outputs
     for net in ("Q", "QN"):
         strip = wire.full_strip(net)
-        track = min(tracks, key=lambda one: abs(one - strip.center().x))
+        track = min(one for one in tracks if one > strip.center().x)
         finish.output_tab(cell, net, strip, track, pin_y)
         cell.text("Metal1.text", net, strip.center().x, pin_y)
 
