@@ -9,10 +9,10 @@ MP1 clkn CLK VDD VNW sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MN2 clkp clkn VSS VPW sg13_lv_nmos m=1 w=570.00n l=130.00n ng=1
 MP2 clkp clkn VDD VNW sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * data input, a NAND of D and RESET_B whose stack node RESET_B also holds high
-MN3 dm RESET_B VSS VPW sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN3 dm RESET_B VSS VPW sg13_lv_nmos m=1 w=570.00n l=130.00n ng=1
 MN4 m1 D dm VPW sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP3 dm RESET_B VDD VNW sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP4 m1 D VDD VNW sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+MP4 m1 D VDD VNW sg13_lv_pmos m=1 w=620.00n l=130.00n ng=1
 MP5 m1 RESET_B VDD VNW sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 * master gate, open while CLK is low
 MN6 m2 clkn m1 VPW sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1

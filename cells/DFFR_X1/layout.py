@@ -19,8 +19,8 @@ WIDTHS = [
     (0.57, 0.42),   # clock inverter, two fingers
     (0.57, 0.42),
     (0.57, 1.12),   # clkp inverter
-    (0.42, 0.30),   # data input
-    (0.42, 0.42),
+    (0.57, 0.30),   # data input
+    (0.42, 0.62),
     (0.42, 0.42),
     (0.30, 0.42),   # master gate
     (0.30, 0.42),
@@ -294,7 +294,7 @@ def build(path, t=None):
     # RESET_B of the data input: a contact left of its column with the RESET_B pin, and a contact on
     # the half column of m1; both go up to the RESET_B line on Metal2
     reset = []
-    reset.append(wire.gate_via(x[3], x[3] - finish.PAD_OFFSET, LOW + 0.07, grow=2))
+    reset.append(wire.gate_via(x[3], x[3] - finish.PAD_OFFSET, WIDE, grow=-1))
     reset.append(wire.gate_via(x[5], x[5], HIGH + 0.045, along_x=True, extend=True, grow=-1))
 
     # D: a contact right of its column, with a tab on the gap's track to a Metal2 track
