@@ -33,6 +33,8 @@ SLEW_INDEX = 1
 # master and slave latch nodes of the kit's flip-flop in its extracted netlist: net6 is the inverse of
 # the master's value (D through the inverter db while CLK is low) and net2 the inverse of the stored value
 KIT_LATCH_NODES = {"sg13g2_dfrbp_1": ("net6", "net2")}
+# the flip-flop's constraints that both cells are searched for, at the typical nominal point only
+CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 
 
 class CompareError(CharacteriseError):
@@ -185,14 +187,41 @@ def flipflop_bench(flop, corner, config, folder):
                 raise CompareError(f"{folder}: CLK to {flop.output} {edge} at {load:g} pF gave {delay:g} ns, {out_slew:g} ns")
             energy = sequential.event_energy(values, corner, event, 0, k, states, load, value == 1)
             found[edge, k] = (delay, out_slew, energy)
+    if corner.name == POINTS[0]:
+        found["constraints"] = flipflop_constraints(flop, corner, config, folder / "constraints")
     leakage = sum(watts for _, _, watts in states) / len(states)
     return found, leakage
+
+
+def flipflop_constraints(flop, corner, config, folder):
+    """Setup and hold of D for each D edge, with D and CLK both at the bench's slew, each where CLK to Q is
+    pushed out by the settings' push-out over its value with D set up long before: {"setup_rise": ns, ...}."""
+    slew = config["slews_ns"][SLEW_INDEX]
+    one = dict(config, clock_slews_ns=[slew])
+    reference = sequential.references(flop, corner, one, Path(folder) / "references")
+    low, high = config["first_bracket_ns"]
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as runs:
+        for kind, edge in CONSTRAINTS:
+            point = sequential.Point(kind, edge, flop.data, slew, slew)
+            output_edge = "rise" if sequential.expected_output(flop, point) else "fall"
+            if (0, output_edge) not in reference:
+                raise CompareError(f"{folder}: no CLK to {flop.output} {output_edge} reference at {slew:g} ns")
+            delay = reference[0, output_edge]
+            passes = sequential.passes_function(flop, corner, one, point, Path(folder) / f"{kind}_{edge}", runs, delay)
+            found[f"{kind}_{edge}"] = sequential.find_edge(passes, (low + high) / 2, (high - low) / 2, one)
+    return found
+
+
+def constraint_figures(found):
+    """The constraints of flipflop_constraints in ps, under the keys of ROWS."""
+    return {f"{key}_ps": value * 1e3 for key, value in found.items()}
 
 
 def flipflop_result(cell, future):
     found, leakage = future.result()
     arc = {"cin_ff": found["cin"]["D"] * 1e3, "fo4_ff": found["fo4"] * 1e3,
-           "clock_cin_ff": found["cin"]["CLK"] * 1e3, **_edges(found)}
+           "clock_cin_ff": found["cin"]["CLK"] * 1e3, **_edges(found), **constraint_figures(found.get("constraints", {}))}
     return {"area": cell.area, "leakage_pw": leakage * 1e12, "arcs": {"CLK": arc}}
 
 
@@ -259,7 +288,9 @@ ROWS = (("area", "area (um2)", "{:.2f}"), ("cin_ff", "input capacitance (fF)", "
         ("delay_rise_fixed_ps", "delay, output rise, 10 fF (ps)", "{:.1f}"), ("delay_fall_fixed_ps", "delay, output fall, 10 fF (ps)", "{:.1f}"),
         ("slew_rise_fixed_ps", "slew, output rise, 10 fF (ps)", "{:.1f}"), ("slew_fall_fixed_ps", "slew, output fall, 10 fF (ps)", "{:.1f}"),
         ("energy_fo4_fj", "internal energy, rise plus fall, FO4 (fJ)", "{:.2f}"), ("energy_fixed_fj", "internal energy, rise plus fall, 10 fF (fJ)", "{:.2f}"),
-        ("leakage_pw", "leakage, mean over states (pW)", "{:.1f}"))
+        ("leakage_pw", "leakage, mean over states (pW)", "{:.1f}"),
+        ("setup_rise_ps", "setup, D rise (ps)", "{:.1f}"), ("setup_fall_ps", "setup, D fall (ps)", "{:.1f}"),
+        ("hold_rise_ps", "hold, D rise (ps)", "{:.1f}"), ("hold_fall_ps", "hold, D fall (ps)", "{:.1f}"))
 
 
 def table(name, result):
@@ -313,7 +344,11 @@ def report(results, command, seconds, workers):
              "current and the load's C V squared, as in the Liberty power tables. The flip-flop's row gives CLK to Q "
              "with D set up long before the clock, and its energy is that of the two capturing clock edges. Its input "
              "capacitance row is D's, so its FO4 load differs from the kit cell's by the ratio of the two D pins, and "
-             "the 10 fF rows set the two flip-flops against each other at the same load.", ""]
+             "the 10 fF rows set the two flip-flops against each other at the same load.", "",
+             f"Both flip-flops' setup and hold rows are found at the typical nominal point alone, with D and CLK both "
+             f"{slew:g} ns ramps and {config['load_pf'] * 1e3:g} fF on Q, by the searches that write the Liberty "
+             f"constraint tables. Each is the setup or hold at which CLK to Q is pushed out by "
+             f"{config['push_out'] * 100:g} % over its value with D set up long before.", ""]
     for name, result in results.items():
         lines += [f"## {name}", ""] + table(name, result)
     lines += ["## Run", "",
