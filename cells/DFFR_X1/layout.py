@@ -63,33 +63,49 @@ HALF_GATE = RULES["Gat.a"] / 2
 HALF_WIRE = RULES["M1.a"] / 2
 CAP = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
 CONTACT_PAD = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
-# the bottom poly line, half of Gat.b from the cell edge for a flipped neighbour's line
-LINE = (snap(RULES["Gat.b"] / 2), snap(RULES["Gat.b"] / 2 + RULES["Gat.a"]))
-# Metal1 rows of the gap, clear of the contacts of a full NMOS band
-LOW = 1.375
-# contacts on a gate above a 0.57 um NMOS device, Cnt.e clear of its diffusion
-WIDE = 1.49
-# taps below the NMOS band, M1.b clear of the VSS rail
-TAP = 0.45
-# a tap under a contacted NMOS column pair, its Metal1 pad M1.b clear of both the rail and the columns
-TAP_UNDER = 0.425
+VIA_SIDE = RULES["V1.a"] / 2 + RULES["V1.c"]
+VIA_CAP = RULES["V1.a"] / 2 + RULES["V1.c1"]
 # Metal1 area (M1.d), in um2
 METAL1_AREA = 0.09
+# the bottom poly line, half of Gat.b from the cell edge for a flipped neighbour's line
+LINE = (snap(RULES["Gat.b"] / 2), snap(RULES["Gat.b"] / 2 + RULES["Gat.a"]))
+
+# rows of the gap
+LOW = 1.375
 MIDDLE = 1.715
 HIGH = 2.055
-# the row under the contacts of a PMOS band of 0.42 um or less, clear of the VDD straps
+# under the contacts of a PMOS band of 0.42 um or less, clear of the VDD straps
 TOP = 2.49
-# the bottom Metal2 line of clkn and the top one of RESET_B, clear of the via stacks that a power
-# grid may land on the rails
+# a gate contact above a 0.57 um NMOS device, Cnt.e clear of its diffusion
+WIDE = 1.49
+# taps below the NMOS band, M1.b clear of the VSS rail; under a pair of contacted NMOS columns the
+# tap's pad lies along x to clear both
+TAP = 0.45
+TAP_UNDER = 0.425
+
+# The clkn line runs under the NMOS band and the RESET_B line over the PMOS band, each 0.46 um from
+# the rail so that a power grid's via stack on the rail keeps Mn.b to it.
 CLKN_LINE = 0.46
 RESET_LINE = 2.9
 # the clkp bars of the master and slave gate pairs
 BAR_MASTER = 1.645
 BAR_SLAVE = 1.425
+# gate contacts of the pairs and the half columns, each Gat.b clear of its pair's bar and M1.b clear of
+# the rows above and below
+CLKN_VIA = 1.2
+DM_ROW = 2.205
+MASTER_NMOS = 1.25
+MASTER_PMOS = 2.04
+SLAVE_PMOS = 1.83
+M1_RESET = 2.1
+S1_RESET = 2.0
+LOW_GATES = 1.45
+HIGH_GATES = 1.95
+D_CONTACT = 1.55
 
 
 class Wiring:
-    """Metal1, poly and Metal2 shapes of one cell, placed from the finished columns."""
+    """Metal1, poly and Metal2 of one cell, placed from its finished columns."""
 
     def __init__(self, cell, t, placed):
         self.cell, self.t, self.placed = cell, t, placed
@@ -105,44 +121,6 @@ class Wiring:
         """Metal1 of least width along y."""
         return self.box("Metal1", left, y - HALF_WIRE, right, y + HALF_WIRE)
 
-    def riser(self, x, bottom, top):
-        return self.box("Metal1", x - HALF_WIRE, bottom, x + HALF_WIRE, top)
-
-    def contacts(self, net, band):
-        """(x, [y]) of each contact column of net in one band, from left to right."""
-        found = {}
-        for cx, cy in self.placed.contacts[net]:
-            if (cy < self.split) == (band == "nmos"):
-                found.setdefault(cx, []).append(cy)
-        return sorted((cx, sorted(ys)) for cx, ys in found.items())
-
-    def column(self, net, band=None):
-        """x of the one contact column of net, in both bands or in the band given."""
-        if band:
-            found = [cx for cx, _ in self.contacts(net, band)]
-        else:
-            found = sorted(set(dict(self.contacts(net, "nmos"))) & set(dict(self.contacts(net, "pmos"))))
-        if len(found) != 1:
-            raise ValueError(f"{NAME}: {net} has {len(found)} contact columns {'in ' + band if band else 'in both bands'}")
-        return found[0]
-
-    def full_strip(self, net, bottom=None, top=None):
-        """The strip over the one column of net that has contacts in both bands."""
-        cx = self.column(net)
-        rows = dict(self.contacts(net, "nmos"))[cx] + dict(self.contacts(net, "pmos"))[cx]
-        return finish.signal_strip(self.cell, cx, rows, bottom=bottom)
-
-    def via(self, x, y, along_x=False):
-        """A Via1 with its Metal1 and Metal2 pads, the end caps along y unless along_x."""
-        half = RULES["V1.a"] / 2
-        side, cap = half + RULES["V1.c"], half + RULES["V1.c1"]
-        width, height = (cap, side) if along_x else (side, cap)
-        self.cell.via1(x, y)
-        self.box("Metal1", x - width, y - height, x + width, y + height)
-        side2, cap2 = half + 0.005, half + RULES["Mn.c1"]
-        width2, height2 = (cap2, side2) if along_x else (side2, cap2)
-        return self.box("Metal2", x - width2, y - height2, x + width2, y + height2)
-
     def metal2(self, x0, y0, x1, y1):
         """Metal2 of least width from (x0, y0) to (x1, y1), along x or along y."""
         half = RULES["Mn.a"] / 2
@@ -150,26 +128,75 @@ class Wiring:
             return self.box("Metal2", x0, y0 - half, x1, y0 + half)
         return self.box("Metal2", x0 - half, y0, x0 + half, y1)
 
-    def gate_via(self, gate_x, contact_x, y, along_x=False, extend=False, grow=0):
+    def contacts(self, band, net=None, at=None):
+        """(x, [y]) of each contact column in one band, of net or at x, from left to right."""
+        found = {}
+        for name, points in self.placed.contacts.items():
+            for cx, cy in points:
+                if (net in (None, name) and (at is None or abs(cx - at) < 1e-6)
+                        and (cy < self.split) == (band == "nmos")):
+                    found.setdefault(cx, []).append(cy)
+        return sorted((cx, sorted(ys)) for cx, ys in found.items())
+
+    def column(self, net, band=None):
+        """x of the one contact column of net, in both bands or in the band given."""
+        if band:
+            found = [cx for cx, _ in self.contacts(band, net)]
+        else:
+            found = sorted(set(dict(self.contacts("nmos", net))) & set(dict(self.contacts("pmos", net))))
+        if len(found) != 1:
+            raise ValueError(f"{NAME}: {net} has {len(found)} contact columns {'in ' + band if band else 'in both bands'}")
+        return found[0]
+
+    def full_strip(self, net, bottom=None):
+        """The strip over the one column of net that has contacts in both bands."""
+        cx = self.column(net)
+        rows = dict(self.contacts("nmos", net))[cx] + dict(self.contacts("pmos", net))[cx]
+        return finish.signal_strip(self.cell, cx, rows, bottom=bottom)
+
+    def strip(self, band, cx, reach):
+        """The strip over one band's contact column at cx, reaching into the gap to y = reach."""
+        (_, rows), = self.contacts(band, at=cx)
+        if band == "nmos":
+            return self.box("Metal1", cx - finish.STRAP / 2, min(rows) - CAP, cx + finish.STRAP / 2, max(max(rows) + CAP, reach))
+        return finish.signal_strip(self.cell, cx, rows, bottom=min(min(rows) - CAP, reach))
+
+    def meet(self, net):
+        """net's NMOS column risen to the row under the PMOS contacts, which joins its PMOS columns; the
+        NMOS column's x."""
+        nmos = self.column(net, "nmos")
+        self.strip("nmos", nmos, TOP + HALF_WIRE)
+        pmos = [cx for cx, _ in self.contacts("pmos", net)]
+        for cx in pmos:
+            self.strip("pmos", cx, TOP - HALF_WIRE)
+        self.row(TOP, min(pmos + [nmos]), max(pmos + [nmos]))
+        return nmos
+
+    def via(self, x, y, along_x=False):
+        """A Via1 with its Metal1 and Metal2 pads, the end caps along y unless along_x."""
+        width, height = (VIA_CAP, VIA_SIDE) if along_x else (VIA_SIDE, VIA_CAP)
+        self.cell.via1(x, y)
+        self.box("Metal1", x - width, y - height, x + width, y + height)
+        side, cap = RULES["V1.a"] / 2 + 0.005, RULES["V1.a"] / 2 + RULES["Mn.c1"]
+        width, height = (cap, side) if along_x else (side, cap)
+        return self.box("Metal2", x - width, y - height, x + width, y + height)
+
+    def gate_via(self, gate_x, contact_x, y, along_x=False, extend=False, grow=None):
         """A gate contact at (contact_x, y) with a Via1 on it; with extend, the column's poly is drawn
-        down to the contact as well. grow (-1 or +1) widens the Metal1 pad to M1.d towards that side."""
+        down to the contact. grow ("left", "right", "down" or "around") widens the Metal1 pad to M1.d."""
         if extend:
             self.poly(gate_x - HALF_GATE, y - CONTACT_PAD, gate_x + HALF_GATE, self.t.pmos_top)
         finish.gate_contact(self.cell, gate_x, contact_x, y)
         self.via(contact_x, y, along_x)
-        if abs(grow) == 2:
-            half = RULES["V1.a"] / 2
-            width = 2 * (half + (RULES["V1.c1"] if along_x else RULES["V1.c"]))
-            height = snap(METAL1_AREA / width + draw.GRID)
-            cap = half + (RULES["V1.c"] if along_x else RULES["V1.c1"])
-            bottom = y - height / 2 if grow > 0 else y + cap - height
-            self.box("Metal1", contact_x - width / 2, bottom, contact_x + width / 2, bottom + height)
-        elif grow:
-            half = RULES["V1.a"] / 2
-            side, cap = (half + RULES["V1.c1"], half + RULES["V1.c"]) if along_x else (half + RULES["V1.c"], half + RULES["V1.c1"])
-            width = snap(METAL1_AREA / (2 * cap) + draw.GRID)
-            near, far = contact_x + grow * side, contact_x - grow * side + grow * width
-            self.box("Metal1", near - grow * 2 * side, y - cap, far, y + cap)
+        half_x, half_y = (VIA_CAP, VIA_SIDE) if along_x else (VIA_SIDE, VIA_CAP)
+        if grow in ("down", "around"):
+            height = snap(METAL1_AREA / (2 * half_x) + draw.GRID)
+            bottom = y - height / 2 if grow == "around" else y + half_y - height
+            self.box("Metal1", contact_x - half_x, bottom, contact_x + half_x, bottom + height)
+        elif grow in ("left", "right"):
+            width = snap(METAL1_AREA / (2 * half_y) + draw.GRID)
+            left = contact_x + half_x - width if grow == "left" else contact_x - half_x
+            self.box("Metal1", left, y - half_y, left + width, y + half_y)
         return contact_x, y
 
     def reach(self, gate_x, side, y, from_x):
@@ -186,17 +213,6 @@ class Wiring:
         self.poly(pmos_x - HALF_GATE, y - HALF_GATE, pmos_x + HALF_GATE, self.t.pmos_top)
         self.poly(min(nmos_x, pmos_x) - HALF_GATE, y - HALF_GATE, max(nmos_x, pmos_x) + HALF_GATE, y + HALF_GATE)
 
-    def meet(self, net):
-        """net's NMOS column risen to the row under the PMOS contacts, which joins its PMOS columns; the
-        NMOS column's x."""
-        nmos = self.column(net, "nmos")
-        self.strip(net, "nmos", TOP + HALF_WIRE)
-        pmos = [cx for cx, _ in self.contacts(net, "pmos")]
-        for cx in pmos:
-            self.strip_at(cx, "pmos", TOP - HALF_WIRE)
-        self.row(TOP, min(pmos + [nmos]), max(pmos + [nmos]))
-        return nmos
-
     def tap(self, x, y, along_x=False):
         """A contact on poly at (x, y) below the NMOS band, its pad reaching down into the bottom poly line."""
         self.poly(x - CONTACT_PAD, LINE[0], x + CONTACT_PAD, y + CONTACT_PAD)
@@ -206,39 +222,22 @@ class Wiring:
         return contact
 
     def jumper(self, net, low=0.92, high=2.44):
-        """The NMOS and PMOS columns of net joined on Metal2, so that the gap's rows pass between them."""
+        """net's NMOS and PMOS columns joined on Metal2, so that the gap's rows pass between them."""
         cx = self.column(net)
-        (_, nmos), = [item for item in self.contacts(net, "nmos") if abs(item[0] - cx) < 1e-6]
-        (_, pmos), = [item for item in self.contacts(net, "pmos") if abs(item[0] - cx) < 1e-6]
-        cap = RULES["V1.a"] / 2 + RULES["V1.c1"]
+        (_, nmos), = self.contacts("nmos", net, at=cx)
+        (_, pmos), = self.contacts("pmos", net, at=cx)
         self.box("Metal1", cx - finish.STRAP / 2, min(nmos) - CAP, cx + finish.STRAP / 2,
-                 max(max(nmos) + CAP, low + cap, min(nmos) - CAP + METAL1_AREA / finish.STRAP))
-        finish.signal_strip(self.cell, cx, pmos, bottom=min(min(pmos) - CAP, high - cap))
+                 max(max(nmos) + CAP, low + VIA_CAP, min(nmos) - CAP + METAL1_AREA / finish.STRAP))
+        finish.signal_strip(self.cell, cx, pmos, bottom=min(min(pmos) - CAP, high - VIA_CAP))
         self.via(cx, low)
         self.via(cx, high)
         self.metal2(cx, low, cx, high)
 
     def pin(self, net, contact, track, y):
         """A Metal1 pin from a gate contact to the crossing of a Metal2 track and the Metal1 track y."""
-        half_x = RULES["V1.a"] / 2 + RULES["V1.c1"]
-        half_y = RULES["V1.a"] / 2 + RULES["V1.c"]
-        left, right = min(contact.left - RULES["M1.c1"] + 0.05, track - half_x), max(contact.right + RULES["M1.c1"] - 0.05, track + half_x)
         self.box("Metal1", contact.left, contact.bottom - RULES["M1.c1"], contact.right, contact.top + RULES["M1.c1"])
-        self.cell.pin("Metal1", net, snap(left), snap(y - half_y), snap(right), snap(y + half_y), (track, y))
-
-    def strip_at(self, cx, band, reach):
-        found = [cy for net, points in self.placed.contacts.items() for px, cy in points
-                 if abs(px - cx) < 1e-6 and (cy < self.split) == (band == "nmos")]
-        if band == "nmos":
-            return self.box("Metal1", cx - finish.STRAP / 2, min(found) - CAP, cx + finish.STRAP / 2, max(max(found) + CAP, reach))
-        return finish.signal_strip(self.cell, cx, found, bottom=min(min(found) - CAP, reach))
-
-    def strip(self, net, band, reach):
-        """The strip over one band's column of net, reaching into the gap to y = reach."""
-        (cx, rows), = self.contacts(net, band)
-        if band == "nmos":
-            return self.box("Metal1", cx - finish.STRAP / 2, min(rows) - CAP, cx + finish.STRAP / 2, max(max(rows) + CAP, reach))
-        return finish.signal_strip(self.cell, cx, rows, bottom=min(min(rows) - CAP, reach))
+        left, right = min(contact.left, track - VIA_CAP), max(contact.right, track + VIA_CAP)
+        self.cell.pin("Metal1", net, snap(left), snap(y - VIA_SIDE), snap(right), snap(y + VIA_SIDE), (track, y))
 
 
 def build(path, t=None):
@@ -247,7 +246,7 @@ def build(path, t=None):
     nmos_widths, pmos_widths = (list(one) for one in zip(*WIDTHS))
     names = {word.lstrip("-") for word in (NMOS + " " + PMOS).split() if word not in ("|", HALF)}
 
-    # cut columns: the NMOS half ends at the end cap, the PMOS half starts at its end cap
+    # cut columns end at their end caps
     cuts = {}
     for k, (nmos, pmos) in enumerate(zip(gates_of(NMOS), gates_of(PMOS))):
         if nmos != pmos:
@@ -261,110 +260,86 @@ def build(path, t=None):
     wire = Wiring(cell, t, placed)
     pin_y = t.metal1_tracks()[3]
 
-    # clock inverters: CLK joins its two columns under the clkn strip, and clkn reaches the second
-    # inverter's gate along the middle row
+    # clock inverters
     wire.full_strip("clkn")
     clkp_strip = wire.full_strip("clkp", bottom=TAP - HALF_WIRE)
     finish.input_pin(cell, "CLK", x[0], -1, tracks, pin_y)
     wire.poly(x[0], pin_y - HALF_GATE, x[1], pin_y + HALF_GATE)
     wire.reach(x[2], -1, MIDDLE, wire.column("clkn"))
 
-    # clkp runs on the bottom poly line from a tap right of its strip to the clkp halves of the two
-    # gate pairs, and on a poly bar in each pair to the other clkp half
-    below = TAP
+    # clkp on the bottom poly line from a tap right of its strip, and on a bar in each gate pair
     tap_x = snap(x[2] + HALF_GATE + RULES["Gat.b"] + CONTACT_PAD)
-    wire.tap(tap_x, below)
-    wire.row(below, clkp_strip.center().x, tap_x)
+    wire.tap(tap_x, TAP)
+    wire.row(TAP, clkp_strip.center().x, tap_x)
     wire.poly(tap_x - CONTACT_PAD, LINE[0], x[12] + HALF_GATE, LINE[1])
 
-    # clkn runs on the bottom Metal2 line from a via on its strip
+    # clkn on the bottom Metal2 line
     clkn_x = wire.column("clkn")
-    wire.via(clkn_x, LOW - 0.175)
-    wire.metal2(clkn_x, CLKN_LINE, clkn_x, LOW - 0.175)
-    clkn_drops = [(clkn_x, LOW - 0.175)]
+    wire.via(clkn_x, CLKN_VIA)
+    wire.metal2(clkn_x, CLKN_LINE, clkn_x, CLKN_VIA)
+    clkn_drops = [(clkn_x, CLKN_VIA)]
 
-    # data input: dm joins its NMOS and PMOS columns high in the gap, and m1 joins its three columns
-    # along the row under the PMOS contacts
-    dm_y = HIGH + 0.15
-    wire.strip("dm", "pmos", dm_y - HALF_WIRE)
-    wire.strip("dm", "nmos", dm_y + HALF_WIRE)
-    wire.row(dm_y, wire.column("dm", "pmos"), wire.column("dm", "nmos"))
+    # data input
+    dm_pmos, dm_nmos = wire.column("dm", "pmos"), wire.column("dm", "nmos")
+    wire.strip("pmos", dm_pmos, DM_ROW - HALF_WIRE)
+    wire.strip("nmos", dm_nmos, DM_ROW + HALF_WIRE)
+    wire.row(DM_ROW, dm_pmos, dm_nmos)
     wire.meet("m1")
+    reset = [wire.gate_via(x[3], x[3] - finish.PAD_OFFSET, WIDE, grow="left"),
+             wire.gate_via(x[5], x[5], M1_RESET, along_x=True, extend=True, grow="left")]
+    contact = finish.gate_contact(cell, x[4], x[4] + finish.PAD_OFFSET, D_CONTACT)
+    wire.pin("D", contact, min(tracks, key=lambda one: abs(one - contact.center().x)), pin_y)
 
-    # RESET_B of the data input: a contact left of its column with the RESET_B pin, and a contact on
-    # the half column of m1; both go up to the RESET_B line on Metal2
-    reset = []
-    reset.append(wire.gate_via(x[3], x[3] - finish.PAD_OFFSET, WIDE, grow=-1))
-    reset.append(wire.gate_via(x[5], x[5], HIGH + 0.045, along_x=True, extend=True, grow=-1))
-
-    # D: a contact right of its column, with a tab on the gap's track to a Metal2 track
-    contact = finish.gate_contact(cell, x[4], x[4] + finish.PAD_OFFSET, pin_y - 0.13)
-    track = min(tracks, key=lambda one: abs(one - contact.center().x))
-    wire.pin("D", contact, track, pin_y)
-
-    # master gate pair: mTG's NMOS half takes clkn from a contact, the keeper gate's PMOS half from a
-    # contact left of it, and clkp joins kTG's NMOS half, on the bottom line, to mTG's PMOS half by a bar
+    # master gate pair; the keeper gate's contact stays Gat.b clear of the m2 reset column's poly
     wire.bar(x[8], x[6], BAR_MASTER)
-    clkn_drops.append(wire.gate_via(x[6], x[6], LOW - 0.125, grow=2))
-    clkn_drops.append(wire.gate_via(x[8], x[8] - 0.16, HIGH - 0.015, extend=True, grow=-2))
-    reset.append(wire.gate_via(x[7], x[7] - 0.1, HIGH - 0.015, extend=True, grow=-2))
+    clkn_drops.append(wire.gate_via(x[6], x[6], MASTER_NMOS, grow="around"))
+    clkn_drops.append(wire.gate_via(x[8], x[8] - 0.16, MASTER_PMOS, extend=True, grow="down"))
+    reset.append(wire.gate_via(x[7], x[7] - 0.1, MASTER_PMOS, extend=True, grow="down"))
 
-    # m2: its NMOS column rises to the row under the PMOS contacts, which joins both PMOS columns,
-    # and reaches the master inverter's gate along a low row; mk crosses it on a Metal2 jumper
+    # m2, m3 and m4; mk crosses m2's row to the master inverter on a Metal2 jumper
     m2_nmos = wire.meet("m2")
     wire.jumper("mk")
-    m2_y, m3_y = LOW + 0.075, HIGH - 0.105
-    wire.reach(x[10], -1, m2_y, m2_nmos)
-
-    # m3: along a high row to the keeper inverter's gate, and along a low row to the slave driver's
+    wire.reach(x[10], -1, LOW_GATES, m2_nmos)
     wire.full_strip("m3")
-    m3_x = wire.column("m3")
-    wire.reach(x[9], +1, m3_y, m3_x)
-    wire.reach(x[11], -1, WIDE, m3_x)
+    wire.reach(x[9], +1, HIGH_GATES, wire.column("m3"))
+    wire.reach(x[11], -1, WIDE, wire.column("m3"))
     wire.full_strip("m4")
 
-    # slave gate pair: TG1's NMOS half takes clkp from the bottom line and passes it on a bar to the
-    # keeper gate's PMOS half; TG1's PMOS half takes clkn from a contact, and the keeper gate's NMOS
-    # half from a tap on a short piece of the bottom line below it
+    # slave gate pair; the keeper gate's NMOS half takes clkn from a tap under it, on a piece of the
+    # bottom poly line of its own
     wire.bar(x[12], x[14], BAR_SLAVE)
-    clkn_drops.append(wire.gate_via(x[12], x[12] + finish.PAD_OFFSET, HIGH - 0.225, along_x=True, extend=True, grow=-2))
+    clkn_drops.append(wire.gate_via(x[12], x[12] + finish.PAD_OFFSET, SLAVE_PMOS, along_x=True, extend=True, grow="down"))
     wire.poly(x[14] - HALF_GATE, LINE[0], x[14] + HALF_GATE, t.nmos_bottom)
     wire.tap(x[14], TAP_UNDER, along_x=True)
     wire.via(x[14], TAP_UNDER, along_x=True)
-    wire.box("Metal1", x[14] - METAL1_AREA / 0.42, TAP_UNDER - 0.105, x[14] + METAL1_AREA / 0.42, TAP_UNDER + 0.105)
+    half = METAL1_AREA / (4 * VIA_SIDE)
+    wire.box("Metal1", x[14] - half, TAP_UNDER - VIA_SIDE, x[14] + half, TAP_UNDER + VIA_SIDE)
     clkn_drops.append((x[14], TAP_UNDER))
-    contact_x, contact_y = wire.gate_via(x[13], x[13] - 0.14, HIGH - 0.055, extend=True, grow=-1)
+
+    # RESET_B of s1, with the RESET_B pin
+    contact_x, contact_y = wire.gate_via(x[13], x[13] - 0.14, S1_RESET, extend=True, grow="left")
     reset.append((contact_x, contact_y))
-    track = min(tracks, key=lambda one: abs(one - contact_x))
-    half_x, half_y = RULES["V1.a"] / 2 + RULES["V1.c1"], RULES["V1.a"] / 2 + RULES["V1.c"]
-    reset_y = t.metal1_tracks()[4]
-    wire.box("Metal1", min(track - half_x, contact_x - half_y), contact_y - half_y, max(track + half_x, contact_x + half_y),
-             reset_y + half_y)
-    cell.pin("Metal1", "RESET_B", snap(track - half_x), snap(reset_y - half_y), snap(track + half_x), snap(reset_y + half_y),
+    track, reset_y = min(tracks, key=lambda one: abs(one - contact_x)), t.metal1_tracks()[4]
+    wire.box("Metal1", min(track - VIA_CAP, contact_x - VIA_SIDE), contact_y - VIA_SIDE, max(track + VIA_CAP, contact_x + VIA_SIDE),
+             reset_y + VIA_SIDE)
+    cell.pin("Metal1", "RESET_B", snap(track - VIA_CAP), snap(reset_y - VIA_SIDE), snap(track + VIA_CAP), snap(reset_y + VIA_SIDE),
              (track, reset_y))
 
-    # s1: its NMOS and PMOS columns meet on the row under the PMOS contacts; it reaches the slave
-    # inverter's gate along a low row, crossing sk on a Metal2 jumper, and the Q and QN drivers'
-    # gates on the bottom poly line
+    # s1 and s2; sk crosses s1's row to the slave inverter on a Metal2 jumper, and s1 reaches the Q
+    # and QN drivers on the bottom poly line
     s1_nmos = wire.meet("s1")
     wire.jumper("sk")
-    s1_y, s2_y = LOW + 0.075, HIGH - 0.105
-    wire.reach(x[16], -1, s1_y, s1_nmos)
+    wire.reach(x[16], -1, LOW_GATES, s1_nmos)
     for k in (16, 17, 18):
         wire.poly(x[k] - HALF_GATE, LINE[0], x[k] + HALF_GATE, t.nmos_bottom)
     wire.poly(x[16] - HALF_GATE, LINE[0], x[18] + HALF_GATE, LINE[1])
-
-    # s2 along a high row to the keeper inverter's gate
     wire.full_strip("s2")
-    wire.reach(x[15], +1, s2_y, wire.column("s2"))
-
-    # qb to the QN driver's gate
+    wire.reach(x[15], +1, HIGH_GATES, wire.column("s2"))
     wire.full_strip("qb")
     wire.reach(x[19], -1, WIDE, wire.column("qb"))
 
-    # the Metal2 lines and their drops
-    right = max(cx for cx, _ in clkn_drops)
-    wire.metal2(min(cx for cx, _ in clkn_drops) - 0.1, CLKN_LINE, right + 0.1, CLKN_LINE)
+    # the Metal2 lines
+    wire.metal2(min(cx for cx, _ in clkn_drops) - 0.1, CLKN_LINE, max(cx for cx, _ in clkn_drops) + 0.1, CLKN_LINE)
     for cx, cy in clkn_drops[1:]:
         wire.metal2(cx, CLKN_LINE, cx, cy)
     wire.metal2(min(cx for cx, _ in reset) - 0.1, RESET_LINE, max(cx for cx, _ in reset) + 0.1, RESET_LINE)
@@ -374,14 +349,12 @@ def build(path, t=None):
     # outputs
     for net in ("Q", "QN"):
         strip = wire.full_strip(net)
-        track = min(one for one in tracks if one > strip.center().x)
-        finish.output_tab(cell, net, strip, track, pin_y)
+        finish.output_tab(cell, net, strip, min(one for one in tracks if one > strip.center().x), pin_y)
         cell.text("Metal1.text", net, strip.center().x, pin_y)
 
     left, _ = placed.nmos[0]
     draw.well_labels(cell, vpw_at=(left + 0.1, (t.nmos_bottom + t.nmos_top) / 2), vnw_at=(cell.width / 2, t.height))
     cell.write(path)
-    return placed
 
 
 if __name__ == "__main__":
