@@ -317,6 +317,12 @@ def _commit():
     return commit + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+def _cores():
+    """The cores this run may use, in words."""
+    cores = sorted(os.sched_getaffinity(0))
+    return "core " + str(cores[0]) if len(cores) == 1 else "cores " + ", ".join(map(str, cores[:-1])) + f" and {cores[-1]}"
+
+
 def bias_points():
     """The wells of each compared point in words, from the locked corners."""
     corners = {corner.name: corner for corner in characterise.corners()}
@@ -352,7 +358,7 @@ def report(results, command, seconds, workers):
     for name, result in results.items():
         lines += [f"## {name}", ""] + table(name, result)
     lines += ["## Run", "",
-              f"This report was written by `{command}` on commit {_commit()}, in {seconds:.0f} s on {workers} workers.", ""]
+              f"This report was written by `{command}` on commit {_commit()}, in {seconds:.0f} s on {workers} workers ({_cores()}).", ""]
     return "\n".join(lines)
 
 

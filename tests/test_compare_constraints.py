@@ -64,3 +64,9 @@ def test_missing_reference_stops(monkeypatch, searches, tmp_path):
     monkeypatch.setattr(sequential, "references", lambda flop, corner, config, folder: {(0, "rise"): 0.2})
     with pytest.raises(compare.CompareError, match="no CLK to Q fall reference"):
         compare.flipflop_constraints(FLOP, TYP, characterise.settings(), tmp_path)
+
+
+@pytest.mark.parametrize("cores, words", [({3}, "core 3"), ({2, 3}, "cores 2 and 3"), ({0, 1, 2}, "cores 0, 1 and 2")])
+def test_cores_in_words(monkeypatch, cores, words):
+    monkeypatch.setattr(compare.os, "sched_getaffinity", lambda pid: cores)
+    assert compare._cores() == words
