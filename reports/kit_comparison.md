@@ -1,103 +1,109 @@
 # Kit comparison
 
-Each Chirb cell is set against the nearest cell of the kit's sg13g2_stdcell. Both netlists are written by `signoff extract` (the kit cells from its own GDS and CDL through signoff/compare.toml) and both run on the same bench with the kit's models at typ (tt, 1.2 V, 25 C). Every input edge is a 0.08 ns ramp (20 to 80 %), delays are taken at 50 % and slews from 20 % to 80 %, as in the Liberty files. The FO4 load is four times the measured input capacitance of the cell's own input (D for the flip-flop), placed as a capacitor. The Chirb cell is run with VPW at 0 V (nominal), +0.3 V (speed-up) and -0.25 V (slow-down) and VNW at VDD. The kit cell has its bodies on VDD and VSS, so it has one column.
+Each Chirb cell is set against the nearest cell of the kit's sg13g2_stdcell. Both netlists are written by `signoff extract` (the kit cells from its own GDS and CDL through signoff/compare.toml) and both run on the same bench with the kit's models at typ (tt, 1.2 V, 25 C). Every input edge is a 0.08 ns ramp (20 to 80 %), delays are taken at 50 % and slews from 20 % to 80 %, as in the Liberty files. The FO4 load is four times the measured input capacitance of the cell's own input (D for the flip-flop), placed as a capacitor. The Chirb cell is run at its three bias points (nominal with VPW at 0 V and VNW at 1.2 V, speed-up with VPW at 0.3 V and VNW at 0.9 V, slow-down with VPW at -0.05 V and VNW at 1.25 V). The kit cell has its bodies on VDD and VSS, so it has one column.
 
 Areas come from each library's LEF, so the kit's 3.78 um row is set against Chirb's 3.36 um row. Internal energy is the energy drawn from the supplies over the output's rise and fall, less the standing current and the load's C V squared, as in the Liberty power tables. The flip-flop's row gives CLK to Q with D set up long before the clock, and its energy is that of the two capturing clock edges. Its input capacitance row is D's, so its FO4 load differs from the kit cell's by the ratio of the two D pins, and the 10 fF rows set the two flip-flops against each other at the same load.
+
+Both flip-flops' setup and hold rows are found at the typical nominal point alone, with D and CLK both 0.08 ns ramps and 1 fF on Q, by the searches that write the Liberty constraint tables. Each is the setup or hold at which CLK to Q is pushed out by 10 % over its value with D set up long before.
 
 ## INV_X1
 
 | INV_X1 A (kit sg13g2_inv_1 A) | nominal | speed-up | slow-down | sg13g2_inv_1 |
 |---|---|---|---|---|
 | area (um2) | 4.84 | 4.84 | 4.84 | 5.44 |
-| input capacitance (fF) | 2.79 | 2.80 | 2.79 | 3.10 |
-| FO4 load (fF) | 11.17 | 11.21 | 11.14 | 12.38 |
-| delay, output rise, FO4 (ps) | 73.5 | 73.6 | 73.4 | 77.7 |
-| delay, output fall, FO4 (ps) | 77.7 | 71.9 | 82.3 | 71.1 |
-| slew, output rise, FO4 (ps) | 55.4 | 55.6 | 55.3 | 60.1 |
-| slew, output fall, FO4 (ps) | 53.2 | 49.7 | 56.4 | 46.4 |
-| delay, output rise, 10 fF (ps) | 70.2 | 70.2 | 70.2 | 71.0 |
-| delay, output fall, 10 fF (ps) | 74.2 | 68.7 | 78.6 | 65.8 |
-| slew, output rise, 10 fF (ps) | 51.5 | 51.6 | 51.4 | 52.1 |
-| slew, output fall, 10 fF (ps) | 49.2 | 46.3 | 52.1 | 40.8 |
-| internal energy, rise plus fall, FO4 (fJ) | 3.03 | 3.07 | 3.02 | 3.41 |
-| internal energy, rise plus fall, 10 fF (fJ) | 3.01 | 3.05 | 2.99 | 3.36 |
-| leakage, mean over states (pW) | 43.0 | 67.1 | 38.9 | 45.8 |
+| input capacitance (fF) | 2.79 | 2.82 | 2.79 | 3.10 |
+| FO4 load (fF) | 11.17 | 11.27 | 11.15 | 12.38 |
+| delay, output rise, FO4 (ps) | 73.5 | 67.7 | 74.4 | 77.7 |
+| delay, output fall, FO4 (ps) | 77.7 | 72.1 | 78.6 | 71.1 |
+| slew, output rise, FO4 (ps) | 55.4 | 52.5 | 55.9 | 60.1 |
+| slew, output fall, FO4 (ps) | 53.2 | 50.0 | 53.7 | 46.4 |
+| delay, output rise, 10 fF (ps) | 70.2 | 64.4 | 71.1 | 71.0 |
+| delay, output fall, 10 fF (ps) | 74.2 | 68.8 | 75.1 | 65.8 |
+| slew, output rise, 10 fF (ps) | 51.5 | 49.0 | 52.0 | 52.1 |
+| slew, output fall, 10 fF (ps) | 49.2 | 46.3 | 49.8 | 40.8 |
+| internal energy, rise plus fall, FO4 (fJ) | 3.03 | 3.16 | 3.02 | 3.41 |
+| internal energy, rise plus fall, 10 fF (fJ) | 3.01 | 3.14 | 3.00 | 3.36 |
+| leakage, mean over states (pW) | 43.0 | 184.8 | 36.0 | 45.8 |
 
 ## NAND2_X1
 
 | NAND2_X1 A1 (kit sg13g2_nand2_1 A) | nominal | speed-up | slow-down | sg13g2_nand2_1 |
 |---|---|---|---|---|
 | area (um2) | 6.45 | 6.45 | 6.45 | 7.26 |
-| input capacitance (fF) | 2.74 | 2.75 | 2.73 | 3.31 |
-| FO4 load (fF) | 10.95 | 11.00 | 10.92 | 13.23 |
-| delay, output rise, FO4 (ps) | 77.0 | 77.3 | 76.8 | 82.8 |
-| delay, output fall, FO4 (ps) | 113.6 | 101.8 | 123.2 | 103.1 |
-| slew, output rise, FO4 (ps) | 58.3 | 58.7 | 58.0 | 65.3 |
-| slew, output fall, FO4 (ps) | 95.5 | 85.4 | 104.4 | 86.2 |
-| delay, output rise, 10 fF (ps) | 74.3 | 74.5 | 74.2 | 73.7 |
-| delay, output fall, 10 fF (ps) | 108.4 | 97.0 | 117.6 | 89.7 |
-| slew, output rise, 10 fF (ps) | 55.1 | 55.3 | 54.9 | 54.1 |
-| slew, output fall, 10 fF (ps) | 88.6 | 79.2 | 97.1 | 69.7 |
-| internal energy, rise plus fall, FO4 (fJ) | 4.94 | 5.03 | 4.88 | 4.66 |
-| internal energy, rise plus fall, 10 fF (fJ) | 4.92 | 5.01 | 4.86 | 4.57 |
-| leakage, mean over states (pW) | 52.6 | 79.0 | 48.2 | 55.5 |
+| input capacitance (fF) | 2.74 | 2.77 | 2.74 | 3.31 |
+| FO4 load (fF) | 10.98 | 11.08 | 10.96 | 13.23 |
+| delay, output rise, FO4 (ps) | 78.0 | 71.9 | 79.0 | 82.8 |
+| delay, output fall, FO4 (ps) | 116.6 | 105.0 | 118.6 | 103.1 |
+| slew, output rise, FO4 (ps) | 59.3 | 56.0 | 59.9 | 65.3 |
+| slew, output fall, FO4 (ps) | 96.8 | 87.0 | 98.5 | 86.2 |
+| delay, output rise, 10 fF (ps) | 75.3 | 69.2 | 76.2 | 73.7 |
+| delay, output fall, 10 fF (ps) | 111.3 | 99.7 | 113.2 | 89.7 |
+| slew, output rise, 10 fF (ps) | 55.9 | 52.8 | 56.5 | 54.1 |
+| slew, output fall, 10 fF (ps) | 89.8 | 80.3 | 91.4 | 69.7 |
+| internal energy, rise plus fall, FO4 (fJ) | 5.37 | 5.54 | 5.34 | 4.66 |
+| internal energy, rise plus fall, 10 fF (fJ) | 5.35 | 5.53 | 5.33 | 4.57 |
+| leakage, mean over states (pW) | 52.6 | 197.0 | 45.5 | 55.5 |
 
 | NAND2_X1 A2 (kit sg13g2_nand2_1 B) | nominal | speed-up | slow-down | sg13g2_nand2_1 |
 |---|---|---|---|---|
 | area (um2) | 6.45 | 6.45 | 6.45 | 7.26 |
-| input capacitance (fF) | 2.83 | 2.84 | 2.83 | 3.13 |
-| FO4 load (fF) | 11.34 | 11.38 | 11.31 | 12.50 |
-| delay, output rise, FO4 (ps) | 76.0 | 76.1 | 75.9 | 83.4 |
-| delay, output fall, FO4 (ps) | 112.9 | 102.1 | 121.8 | 102.3 |
-| slew, output rise, FO4 (ps) | 57.7 | 57.9 | 57.6 | 65.4 |
-| slew, output fall, FO4 (ps) | 98.3 | 87.9 | 107.5 | 82.2 |
-| delay, output rise, 10 fF (ps) | 72.2 | 72.3 | 72.2 | 76.4 |
-| delay, output fall, 10 fF (ps) | 105.6 | 95.4 | 113.9 | 92.0 |
-| slew, output rise, 10 fF (ps) | 53.2 | 53.3 | 53.1 | 56.6 |
-| slew, output fall, 10 fF (ps) | 88.8 | 79.6 | 97.1 | 69.1 |
-| internal energy, rise plus fall, FO4 (fJ) | 4.02 | 4.06 | 4.01 | 5.83 |
-| internal energy, rise plus fall, 10 fF (fJ) | 3.99 | 4.02 | 3.97 | 5.78 |
-| leakage, mean over states (pW) | 52.6 | 79.0 | 48.2 | 55.5 |
+| input capacitance (fF) | 3.01 | 3.04 | 3.01 | 3.13 |
+| FO4 load (fF) | 12.04 | 12.14 | 12.03 | 12.50 |
+| delay, output rise, FO4 (ps) | 79.1 | 72.7 | 80.1 | 83.4 |
+| delay, output fall, FO4 (ps) | 118.3 | 107.3 | 120.1 | 102.3 |
+| slew, output rise, FO4 (ps) | 61.0 | 57.3 | 61.6 | 65.4 |
+| slew, output fall, FO4 (ps) | 104.5 | 93.7 | 106.3 | 82.2 |
+| delay, output rise, 10 fF (ps) | 73.4 | 67.4 | 74.3 | 76.4 |
+| delay, output fall, 10 fF (ps) | 107.1 | 97.0 | 108.8 | 92.0 |
+| slew, output rise, 10 fF (ps) | 54.0 | 51.1 | 54.5 | 56.6 |
+| slew, output fall, 10 fF (ps) | 89.8 | 80.6 | 91.4 | 69.1 |
+| internal energy, rise plus fall, FO4 (fJ) | 4.51 | 4.62 | 4.50 | 5.83 |
+| internal energy, rise plus fall, 10 fF (fJ) | 4.45 | 4.57 | 4.45 | 5.78 |
+| leakage, mean over states (pW) | 52.6 | 197.0 | 45.5 | 55.5 |
 
 ## CLKBUF_X4
 
 | CLKBUF_X4 A (kit sg13g2_buf_4 A) | nominal | speed-up | slow-down | sg13g2_buf_4 |
 |---|---|---|---|---|
 | area (um2) | 12.90 | 12.90 | 12.90 | 14.52 |
-| input capacitance (fF) | 2.80 | 2.81 | 2.80 | 4.13 |
-| FO4 load (fF) | 11.21 | 11.25 | 11.18 | 16.54 |
-| delay, output rise, FO4 (ps) | 101.9 | 95.4 | 107.0 | 102.7 |
-| delay, output fall, FO4 (ps) | 103.0 | 99.7 | 105.6 | 92.6 |
-| slew, output rise, FO4 (ps) | 27.4 | 26.2 | 28.5 | 30.8 |
-| slew, output fall, FO4 (ps) | 28.8 | 27.0 | 30.3 | 26.1 |
-| delay, output rise, 10 fF (ps) | 100.7 | 94.3 | 105.8 | 96.9 |
-| delay, output fall, 10 fF (ps) | 101.7 | 98.4 | 104.3 | 87.5 |
-| slew, output rise, 10 fF (ps) | 26.4 | 25.2 | 27.4 | 25.1 |
-| slew, output fall, 10 fF (ps) | 27.7 | 26.0 | 29.1 | 21.6 |
-| internal energy, rise plus fall, FO4 (fJ) | 27.21 | 27.40 | 27.12 | 31.94 |
-| internal energy, rise plus fall, 10 fF (fJ) | 27.14 | 27.34 | 27.05 | 31.55 |
-| leakage, mean over states (pW) | 250.1 | 370.5 | 229.3 | 297.8 |
+| input capacitance (fF) | 2.80 | 2.83 | 2.80 | 4.13 |
+| FO4 load (fF) | 11.21 | 11.31 | 11.20 | 16.54 |
+| delay, output rise, FO4 (ps) | 101.9 | 92.7 | 103.4 | 102.7 |
+| delay, output fall, FO4 (ps) | 103.0 | 93.1 | 104.6 | 92.6 |
+| slew, output rise, FO4 (ps) | 27.4 | 24.9 | 27.9 | 30.8 |
+| slew, output fall, FO4 (ps) | 28.8 | 26.0 | 29.3 | 26.1 |
+| delay, output rise, 10 fF (ps) | 100.7 | 91.5 | 102.2 | 96.9 |
+| delay, output fall, 10 fF (ps) | 101.7 | 91.9 | 103.3 | 87.5 |
+| slew, output rise, 10 fF (ps) | 26.4 | 23.8 | 26.8 | 25.1 |
+| slew, output fall, 10 fF (ps) | 27.7 | 24.9 | 28.1 | 21.6 |
+| internal energy, rise plus fall, FO4 (fJ) | 27.21 | 27.82 | 27.16 | 31.94 |
+| internal energy, rise plus fall, 10 fF (fJ) | 27.14 | 27.77 | 27.08 | 31.55 |
+| leakage, mean over states (pW) | 250.1 | 958.9 | 215.2 | 297.8 |
 
 ## DFFR_X1
 
 | DFFR_X1 CLK (kit sg13g2_dfrbp_1 CLK) | nominal | speed-up | slow-down | sg13g2_dfrbp_1 |
 |---|---|---|---|---|
-| area (um2) | 48.38 | 48.38 | 48.38 | 52.62 |
-| input capacitance (fF) | 7.74 | 7.81 | 7.70 | 2.06 |
-| CLK capacitance (fF) | 2.08 | 2.09 | 2.07 | 3.32 |
-| FO4 load (fF) | 30.96 | 31.26 | 30.78 | 8.22 |
-| delay, output rise, FO4 (ps) | 324.8 | 309.1 | 337.7 | 209.0 |
-| delay, output fall, FO4 (ps) | 339.7 | 317.4 | 357.8 | 204.2 |
-| slew, output rise, FO4 (ps) | 149.2 | 148.0 | 150.7 | 43.9 |
-| slew, output fall, FO4 (ps) | 154.4 | 142.3 | 164.7 | 35.0 |
-| delay, output rise, 10 fF (ps) | 254.3 | 239.3 | 266.3 | 214.1 |
-| delay, output fall, 10 fF (ps) | 261.1 | 244.0 | 274.6 | 208.4 |
-| slew, output rise, 10 fF (ps) | 69.7 | 67.1 | 72.0 | 50.6 |
-| slew, output fall, 10 fF (ps) | 78.6 | 73.3 | 83.1 | 39.9 |
-| internal energy, rise plus fall, FO4 (fJ) | 46.64 | 47.06 | 46.38 | 52.22 |
-| internal energy, rise plus fall, 10 fF (fJ) | 46.37 | 46.83 | 46.10 | 52.28 |
-| leakage, mean over states (pW) | 306.6 | 449.5 | 283.0 | 470.2 |
+| area (um2) | 50.00 | 50.00 | 50.00 | 52.62 |
+| input capacitance (fF) | 1.98 | 2.00 | 1.98 | 2.06 |
+| CLK capacitance (fF) | 3.74 | 3.77 | 3.74 | 3.32 |
+| FO4 load (fF) | 7.92 | 7.98 | 7.91 | 8.22 |
+| delay, output rise, FO4 (ps) | 175.1 | 155.0 | 178.3 | 209.0 |
+| delay, output fall, FO4 (ps) | 183.1 | 163.0 | 186.4 | 204.2 |
+| slew, output rise, FO4 (ps) | 53.2 | 48.0 | 54.1 | 43.9 |
+| slew, output fall, FO4 (ps) | 58.6 | 52.9 | 59.5 | 35.0 |
+| delay, output rise, 10 fF (ps) | 182.5 | 161.5 | 186.0 | 214.1 |
+| delay, output fall, 10 fF (ps) | 191.6 | 170.4 | 195.1 | 208.4 |
+| slew, output rise, 10 fF (ps) | 60.7 | 54.6 | 61.7 | 50.6 |
+| slew, output fall, 10 fF (ps) | 66.0 | 59.4 | 67.2 | 39.9 |
+| internal energy, rise plus fall, FO4 (fJ) | 48.36 | 49.64 | 48.21 | 52.22 |
+| internal energy, rise plus fall, 10 fF (fJ) | 48.41 | 49.69 | 48.26 | 52.28 |
+| leakage, mean over states (pW) | 464.8 | 1846.8 | 398.1 | 470.2 |
+| setup, D rise (ps) | 119.1 |  |  | 161.6 |
+| setup, D fall (ps) | 123.5 |  |  | 148.4 |
+| hold, D rise (ps) | -84.5 |  |  | -44.9 |
+| hold, D fall (ps) | -53.7 |  |  | -37.6 |
 
 ## Run
 
-This report was written by `python -m chirb.compare` on commit 556907d, in 14 s on 3 workers.
+This report was written by `python -m chirb.compare` on commit 8f321a2, in 129 s on 2 workers (cores 2 and 3).
