@@ -4,6 +4,8 @@ Each Chirb cell is set against the nearest cell of the kit's sg13g2_stdcell. Bot
 
 Areas come from each library's LEF, so the kit's 3.78 um row is set against Chirb's 3.36 um row. Internal energy is the energy drawn from the supplies over the output's rise and fall, less the standing current and the load's C V squared, as in the Liberty power tables. The flip-flop's row gives CLK to Q with D set up long before the clock, and its energy is that of the two capturing clock edges. Its input capacitance row is D's, so its FO4 load differs from the kit cell's by the ratio of the two D pins, and the 10 fF rows set the two flip-flops against each other at the same load.
 
+Both flip-flops' setup and hold rows are found at the typical nominal point alone, with D and CLK both 0.08 ns ramps and 1 fF on Q, by the searches that write the Liberty constraint tables. Each is the setup or hold at which CLK to Q is pushed out by 10 % over its value with D set up long before.
+
 ## INV_X1
 
 | INV_X1 A (kit sg13g2_inv_1 A) | nominal | speed-up | slow-down | sg13g2_inv_1 |
@@ -82,22 +84,26 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 
 | DFFR_X1 CLK (kit sg13g2_dfrbp_1 CLK) | nominal | speed-up | slow-down | sg13g2_dfrbp_1 |
 |---|---|---|---|---|
-| area (um2) | 48.38 | 48.38 | 48.38 | 52.62 |
-| input capacitance (fF) | 7.74 | 7.91 | 7.72 | 2.06 |
-| CLK capacitance (fF) | 2.08 | 2.09 | 2.08 | 3.32 |
-| FO4 load (fF) | 30.96 | 31.66 | 30.87 | 8.22 |
-| delay, output rise, FO4 (ps) | 324.8 | 290.1 | 330.6 | 209.0 |
-| delay, output fall, FO4 (ps) | 339.7 | 304.3 | 345.7 | 204.2 |
-| slew, output rise, FO4 (ps) | 149.2 | 136.2 | 151.5 | 43.9 |
-| slew, output fall, FO4 (ps) | 154.4 | 141.0 | 156.7 | 35.0 |
-| delay, output rise, 10 fF (ps) | 254.3 | 225.2 | 259.1 | 214.1 |
-| delay, output fall, 10 fF (ps) | 261.1 | 231.6 | 266.0 | 208.4 |
-| slew, output rise, 10 fF (ps) | 69.7 | 62.4 | 70.9 | 50.6 |
-| slew, output fall, 10 fF (ps) | 78.6 | 70.3 | 80.1 | 39.9 |
-| internal energy, rise plus fall, FO4 (fJ) | 46.64 | 47.77 | 46.50 | 52.22 |
-| internal energy, rise plus fall, 10 fF (fJ) | 46.37 | 47.56 | 46.23 | 52.28 |
-| leakage, mean over states (pW) | 306.6 | 1155.3 | 265.5 | 470.2 |
+| area (um2) | 50.00 | 50.00 | 50.00 | 52.62 |
+| input capacitance (fF) | 1.98 | 2.00 | 1.98 | 2.06 |
+| CLK capacitance (fF) | 3.74 | 3.77 | 3.74 | 3.32 |
+| FO4 load (fF) | 7.92 | 7.98 | 7.91 | 8.22 |
+| delay, output rise, FO4 (ps) | 175.1 | 155.0 | 178.3 | 209.0 |
+| delay, output fall, FO4 (ps) | 183.1 | 163.0 | 186.4 | 204.2 |
+| slew, output rise, FO4 (ps) | 53.2 | 48.0 | 54.1 | 43.9 |
+| slew, output fall, FO4 (ps) | 58.6 | 52.9 | 59.5 | 35.0 |
+| delay, output rise, 10 fF (ps) | 182.5 | 161.5 | 186.0 | 214.1 |
+| delay, output fall, 10 fF (ps) | 191.6 | 170.4 | 195.1 | 208.4 |
+| slew, output rise, 10 fF (ps) | 60.7 | 54.6 | 61.7 | 50.6 |
+| slew, output fall, 10 fF (ps) | 66.0 | 59.4 | 67.2 | 39.9 |
+| internal energy, rise plus fall, FO4 (fJ) | 48.36 | 49.64 | 48.21 | 52.22 |
+| internal energy, rise plus fall, 10 fF (fJ) | 48.41 | 49.69 | 48.26 | 52.28 |
+| leakage, mean over states (pW) | 464.8 | 1846.8 | 398.1 | 470.2 |
+| setup, D rise (ps) | 119.1 |  |  | 161.6 |
+| setup, D fall (ps) | 123.5 |  |  | 148.4 |
+| hold, D rise (ps) | -84.5 |  |  | -44.9 |
+| hold, D fall (ps) | -53.7 |  |  | -37.6 |
 
 ## Run
 
-This report was written by `python -m chirb.compare` on commit 0c622c4 with uncommitted changes, in 23 s on 3 workers.
+This report was written by `python -m chirb.compare` on commit 8f321a2, in 129 s on 2 workers (cores 2 and 3).
