@@ -263,16 +263,21 @@ ROWS = (("area", "area (um2)", "{:.2f}"), ("cin_ff", "input capacitance (fF)", "
 
 
 def table(name, result):
-    """Markdown rows of one cell: each figure at the three bias points and the kit cell's."""
+    """Markdown rows of one cell: each figure at the three bias points and the kit cell's. A cell without an
+    input, such as a tie cell, has its area and leakage alone."""
     kit = result["kit"]
     lines = []
-    for pin in result["points"][POINTS[0]]["arcs"]:
+    for pin in list(result["points"][POINTS[0]]["arcs"]) or [None]:
         kit_pin = result["kit_pins"].get(pin, pin)
-        lines += [f"| {name} {pin} (kit {kit} {kit_pin}) | nominal | speed-up | slow-down | {kit} |", "|---|---|---|---|---|"]
+        title = f"{name} {pin} (kit {kit} {kit_pin})" if pin else f"{name} (kit {kit})"
+        lines += [f"| {title} | nominal | speed-up | slow-down | {kit} |", "|---|---|---|---|---|"]
         for key, label, form in ROWS:
             cells = []
             for source in [result["points"][point] for point in POINTS] + [result["kit_result"]]:
-                value = source[key] if key in source else source["arcs"][pin if source is not result["kit_result"] else kit_pin].get(key)
+                if key in source or pin is None:
+                    value = source.get(key)
+                else:
+                    value = source["arcs"][pin if source is not result["kit_result"] else kit_pin].get(key)
                 cells.append(form.format(value) if value is not None else "")
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
         lines.append("")
@@ -324,11 +329,14 @@ def report(results, command, seconds, workers):
 def summary_line(name, result):
     """One line for the datasheet: the FO4 delays at nominal bias, the area and the leakage against the kit cell's."""
     own, kit = result["points"][POINTS[0]], result["kit_result"]
-    pin = next(iter(own["arcs"]))
-    kit_pin = result["kit_pins"].get(pin, pin)
-    mine, theirs = own["arcs"][pin], kit["arcs"][kit_pin]
-    return (f"Against {result['kit']} at typ, nominal bias: FO4 delay rise {mine['delay_rise_fo4_ps']:.1f} ps "
-            f"({theirs['delay_rise_fo4_ps']:.1f} ps), fall {mine['delay_fall_fo4_ps']:.1f} ps ({theirs['delay_fall_fo4_ps']:.1f} ps), "
+    delays = ""
+    if own["arcs"]:
+        pin = next(iter(own["arcs"]))
+        kit_pin = result["kit_pins"].get(pin, pin)
+        mine, theirs = own["arcs"][pin], kit["arcs"][kit_pin]
+        delays = (f"FO4 delay rise {mine['delay_rise_fo4_ps']:.1f} ps ({theirs['delay_rise_fo4_ps']:.1f} ps), "
+                  f"fall {mine['delay_fall_fo4_ps']:.1f} ps ({theirs['delay_fall_fo4_ps']:.1f} ps), ")
+    return (f"Against {result['kit']} at typ, nominal bias: {delays}"
             f"area {own['area']:.2f} um2 ({kit['area']:.2f} um2), leakage {own['leakage_pw']:.1f} pW ({kit['leakage_pw']:.1f} pW).")
 
 
