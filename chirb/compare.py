@@ -13,7 +13,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import build, lef, logic, runs, sequential
+from . import build, lef, logic, runs, search, sequential
 from .runs import CharacteriseError
 
 ROOT = runs.ROOT
@@ -209,7 +209,7 @@ def flipflop_constraints(flop, corner, config, folder):
                 raise CompareError(f"{folder}: no CLK to {flop.output} {output_edge} reference at {slew:g} ns")
             delay = reference[0, output_edge]
             passes = sequential.passes_function(flop, corner, one, point, Path(folder) / f"{kind}_{edge}", runs, delay)
-            found[f"{kind}_{edge}"] = sequential.find_edge(passes, (low + high) / 2, (high - low) / 2, one)
+            found[f"{kind}_{edge}"] = search.find_edge(passes, (low + high) / 2, (high - low) / 2, one)
     return found
 
 

@@ -1,12 +1,12 @@
 import pytest
 
-from chirb import characterise, compare, sequential
-from chirb.sequential import SearchError
+from chirb import compare, runs, search, sequential
+from chirb.search import SearchError
 
 from conftest import ROOT
 
-TYP = characterise.Corner("typ_1p20V_25C_nominal", "tt", 1.2, 25.0, 0.0, 1.2)
-CELL = characterise.Cell("DFFR_X1", ("D", "CLK", "RESET_B", "Q", "QN", "VDD", "VSS", "VNW", "VPW"),
+TYP = runs.Corner("typ_1p20V_25C_nominal", "tt", 1.2, 25.0, 0.0, 1.2)
+CELL = runs.Cell("DFFR_X1", ("D", "CLK", "RESET_B", "Q", "QN", "VDD", "VSS", "VNW", "VPW"),
                          ("D", "CLK", "RESET_B"), ("Q", "QN"), "", 1.0, 10.0, ROOT / "none.spice")
 FLOP = sequential.FlipFlop(CELL, "CLK", "D", "RESET_B", "Q", "QN", "m2", "s1")
 # made-up references of CLK to Q, unequal so that a swapped edge shows
@@ -26,12 +26,12 @@ def searches(monkeypatch):
         return point
 
     monkeypatch.setattr(sequential, "passes_function", passes_function)
-    monkeypatch.setattr(sequential, "find_edge", lambda passes, centre, width, config: edges[passes.kind, passes.edge])
+    monkeypatch.setattr(search, "find_edge", lambda passes, centre, width, config: edges[passes.kind, passes.edge])
     return seen
 
 
 def test_each_constraint_is_searched_at_the_bench_slew_against_its_output_edge(searches, tmp_path):
-    config = characterise.settings()
+    config = runs.settings()
     slew = config["slews_ns"][compare.SLEW_INDEX]
     found = compare.flipflop_constraints(FLOP, TYP, config, tmp_path)
     assert found == {"setup_rise": 0.04, "setup_fall": 0.05, "hold_rise": -0.02, "hold_fall": -0.01}
@@ -55,15 +55,15 @@ def test_search_that_finds_no_edge_stops(monkeypatch, searches, tmp_path):
     def no_edge(passes, centre, width, config):
         raise SearchError("the bracket -1 to 2 ns does not hold the edge: both ends pass")
 
-    monkeypatch.setattr(sequential, "find_edge", no_edge)
+    monkeypatch.setattr(search, "find_edge", no_edge)
     with pytest.raises(SearchError, match="does not hold the edge"):
-        compare.flipflop_constraints(FLOP, TYP, characterise.settings(), tmp_path)
+        compare.flipflop_constraints(FLOP, TYP, runs.settings(), tmp_path)
 
 
 def test_missing_reference_stops(monkeypatch, searches, tmp_path):
     monkeypatch.setattr(sequential, "references", lambda flop, corner, config, folder: {(0, "rise"): 0.2})
     with pytest.raises(compare.CompareError, match="no CLK to Q fall reference"):
-        compare.flipflop_constraints(FLOP, TYP, characterise.settings(), tmp_path)
+        compare.flipflop_constraints(FLOP, TYP, runs.settings(), tmp_path)
 
 
 @pytest.mark.parametrize("cores, words", [({3}, "core 3"), ({2, 3}, "cores 2 and 3"), ({0, 1, 2}, "cores 0, 1 and 2")])

@@ -3,8 +3,9 @@ import math
 
 import pytest
 
-from chirb import characterise, stress
-from chirb.characterise import CharacteriseError, Corner
+from chirb import runs
+from chirb.benches import bias_stress as stress
+from chirb.runs import CharacteriseError, Corner
 
 from conftest import ROOT
 
@@ -47,7 +48,7 @@ def ramp(points):
 
 def deck(netlist, corner, waves, title, control):
     """One DFFR_X1 on ideal sources with 1 fF on each output; waves maps D, CLK and RESET_B to [(ns, V)]."""
-    lines = [f"* DFFR_X1 {title}, {corner.name}\n", characterise.header(corner), f".include {netlist}\n",
+    lines = [f"* DFFR_X1 {title}, {corner.name}\n", runs.header(corner), f".include {netlist}\n",
              f"vvss vss 0 0\nvvdd vdd 0 {corner.vdd:g}\nvvnw vnw 0 {corner.vnw:g}\nvvpw vpw 0 {corner.vpw:g}\n"]
     lines += [f"v{PORTS[pin]} {PORTS[pin]} 0 {ramp(points)}\n" for pin, points in waves.items()]
     lines += ["x0 " + " ".join(PORTS.values()) + " DFFR_X1\n", "cq q vss 1f\ncqn qn vss 1f\n"]
@@ -84,7 +85,7 @@ def q_held(values, stored, vdd):
 def test_pulse_on_d_beyond_a_rail_leaves_q(stored, below, tmp_path):
     level = -OVERSHOOT if below else TYP.vdd + OVERSHOOT
     text, names = pulse_deck(extracted(), TYP, stored, level)
-    values = characterise.simulate(tmp_path / "pulse", text, names)
+    values = runs.simulate(tmp_path / "pulse", text, names)
     assert q_held(values, stored, TYP.vdd), f"Q moved to {values['q_min']:.3f} to {values['q_max']:.3f} V"
 
 
@@ -144,7 +145,7 @@ def largest_difference(values, pairs):
 
 def test_reset_with_clk_high_keeps_every_device_within_the_limit(tmp_path):
     text, names, pairs = reset_deck(extracted(), HIGH)
-    values = characterise.simulate(tmp_path / "reset", text, names)
+    values = runs.simulate(tmp_path / "reset", text, names)
     volts, a, b = largest_difference(values, pairs)
     assert volts <= LIMIT, f"{volts:.4f} V from {a} to {b} at {HIGH.name}"
 
@@ -169,4 +170,4 @@ def test_missing_or_unreadable_difference_fails(values):
 
 def test_garbled_ngspice_output_of_the_reset_deck_fails():
     with pytest.raises(CharacteriseError, match="is not a number"):
-        characterise.read_values((CASES / "dffr_robustness_garbled.out").read_text(), ["ab_0", "ba_0"], CASES)
+        runs.read_values((CASES / "dffr_robustness_garbled.out").read_text(), ["ab_0", "ba_0"], CASES)

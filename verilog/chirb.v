@@ -79,13 +79,13 @@ module DFFR_X1 (D, CLK, RESET_B, Q, QN);
   assign Q = state;
   assign QN = ~state;
   specify
-    (CLK => Q) = (0.3758, 0.3875);
-    (RESET_B => Q) = (0.4171);
-    (CLK => QN) = (0.4233, 0.4401);
-    (RESET_B => QN) = (0.4494);
-    $recrem(posedge RESET_B, posedge CLK, -0.0747, 0.2112);
-    $setuphold(posedge CLK, negedge D, 0.0873, -0.0255);
-    $setuphold(posedge CLK, posedge D, -0.0085, 0.1678);
+    (CLK => Q) = (0.2751, 0.2874);
+    (RESET_B => Q) = (0.4766);
+    (CLK => QN) = (0.3045, 0.3162);
+    (RESET_B => QN) = (0.4901);
+    $recrem(posedge RESET_B, posedge CLK, 0.1593, 0.0295);
+    $setuphold(posedge CLK, negedge D, 0.1378, -0.0750);
+    $setuphold(posedge CLK, posedge D, 0.1568, -0.1283);
   endspecify
 endmodule
 
