@@ -1,11 +1,3 @@
-"""The characteriser's time step and tolerances held to a fine fixed step (finding 12 of the design review table).
-
-One timing deck of each logic cell, with the lightest load alone, at the fastest and the slowest
-input slew and at every corner and bias point, runs once with the production settings and once with
-a 2 ps cap and ngspice's default tolerances. The production decks with all five loads were held to
-the same bounds over every slew by studies/time_step.
-"""
-
 import concurrent.futures
 
 import pytest
@@ -17,6 +9,8 @@ from conftest import ROOT
 
 NETLISTS = ROOT / "build" / "extracted"
 CORNERS = runs.corners()
+# the logic cells with an input to time, which leaves out the tie cells
+TIMED = [name for name in runs.LOGIC_CELLS if logic.arcs(runs.load_cell(name, NETLISTS))]
 
 
 def figures(name, corner, slew, config, folder):
@@ -37,7 +31,7 @@ def run_all(tmp_path, settings):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {(name, corner.name, slew, label): pool.submit(figures, name, corner, slew, config,
                                                               tmp_path / f"{name}_{corner.name}_{slew:g}_{label}")
-                for name in runs.LOGIC_CELLS for corner in CORNERS for slew in slews
+                for name in TIMED for corner in CORNERS for slew in slews
                 for label, config in settings.items()}
         return {key: job.result() for key, job in jobs.items()}
 
@@ -48,7 +42,7 @@ def measured(tmp_path_factory):
     return run_all(tmp_path_factory.mktemp("accuracy"), settings)
 
 
-@pytest.mark.parametrize("name", runs.LOGIC_CELLS)
+@pytest.mark.parametrize("name", TIMED)
 def test_production_settings_hold_the_fine_step(measured, name):
     problems = [(corner, slew, problem) for cell, corner, slew, label in measured if cell == name and label == "fine"
                 for problem in logic.accuracy_problems(measured[cell, corner, slew, "fine"], measured[cell, corner, slew, "production"])]

@@ -23,6 +23,44 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 | internal energy, rise plus fall, 10 fF (fJ) | 3.01 | 3.14 | 3.00 | 3.36 |
 | leakage, mean over states (pW) | 43.0 | 184.8 | 36.0 | 45.8 |
 
+## INV_X2
+
+| INV_X2 A (kit sg13g2_inv_2 A) | nominal | speed-up | slow-down | sg13g2_inv_2 |
+|---|---|---|---|---|
+| area (um2) | 6.45 | 6.45 | 6.45 | 7.26 |
+| input capacitance (fF) | 5.37 | 5.42 | 5.36 | 5.98 |
+| FO4 load (fF) | 21.48 | 21.67 | 21.45 | 23.90 |
+| delay, output rise, FO4 (ps) | 71.1 | 65.5 | 72.0 | 75.4 |
+| delay, output fall, FO4 (ps) | 75.2 | 69.8 | 76.1 | 69.3 |
+| slew, output rise, FO4 (ps) | 52.6 | 50.1 | 53.1 | 57.4 |
+| slew, output fall, FO4 (ps) | 50.4 | 47.6 | 50.9 | 44.5 |
+| delay, output rise, 10 fF (ps) | 52.8 | 47.2 | 53.7 | 54.0 |
+| delay, output fall, 10 fF (ps) | 57.0 | 52.0 | 57.8 | 50.9 |
+| slew, output rise, 10 fF (ps) | 36.0 | 35.5 | 36.1 | 36.5 |
+| slew, output fall, 10 fF (ps) | 33.4 | 33.0 | 33.5 | 30.4 |
+| internal energy, rise plus fall, FO4 (fJ) | 4.89 | 5.09 | 4.88 | 5.73 |
+| internal energy, rise plus fall, 10 fF (fJ) | 4.59 | 4.92 | 4.56 | 5.37 |
+| leakage, mean over states (pW) | 86.0 | 369.5 | 72.1 | 91.5 |
+
+## INV_X4
+
+| INV_X4 A (kit sg13g2_inv_4 A) | nominal | speed-up | slow-down | sg13g2_inv_4 |
+|---|---|---|---|---|
+| area (um2) | 9.68 | 9.68 | 9.68 | 10.89 |
+| input capacitance (fF) | 10.51 | 10.61 | 10.50 | 12.22 |
+| FO4 load (fF) | 42.05 | 42.44 | 41.99 | 48.87 |
+| delay, output rise, FO4 (ps) | 70.4 | 64.9 | 71.3 | 76.4 |
+| delay, output fall, FO4 (ps) | 74.5 | 69.2 | 75.3 | 70.1 |
+| slew, output rise, FO4 (ps) | 51.9 | 49.5 | 52.3 | 58.3 |
+| slew, output fall, FO4 (ps) | 49.6 | 46.9 | 50.1 | 45.1 |
+| delay, output rise, 10 fF (ps) | 41.4 | 36.2 | 42.2 | 43.4 |
+| delay, output fall, 10 fF (ps) | 46.0 | 41.4 | 46.7 | 41.6 |
+| slew, output rise, 10 fF (ps) | 29.1 | 28.4 | 29.2 | 29.7 |
+| slew, output fall, 10 fF (ps) | 27.1 | 26.5 | 27.2 | 25.0 |
+| internal energy, rise plus fall, FO4 (fJ) | 9.71 | 10.11 | 9.68 | 11.71 |
+| internal energy, rise plus fall, 10 fF (fJ) | 8.84 | 9.75 | 8.76 | 10.60 |
+| leakage, mean over states (pW) | 172.1 | 739.0 | 144.1 | 183.0 |
+
 ## NAND2_X1
 
 | NAND2_X1 A1 (kit sg13g2_nand2_1 A) | nominal | speed-up | slow-down | sg13g2_nand2_1 |
@@ -59,6 +97,25 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 | internal energy, rise plus fall, 10 fF (fJ) | 4.45 | 4.57 | 4.45 | 5.78 |
 | leakage, mean over states (pW) | 52.6 | 197.0 | 45.5 | 55.5 |
 
+## BUF_X2
+
+| BUF_X2 A (kit sg13g2_buf_2 A) | nominal | speed-up | slow-down | sg13g2_buf_2 |
+|---|---|---|---|---|
+| area (um2) | 9.68 | 9.68 | 9.68 | 9.07 |
+| input capacitance (fF) | 2.81 | 2.83 | 2.80 | 3.04 |
+| FO4 load (fF) | 11.22 | 11.32 | 11.21 | 12.14 |
+| delay, output rise, FO4 (ps) | 92.0 | 83.8 | 93.3 | 97.4 |
+| delay, output fall, FO4 (ps) | 92.9 | 83.9 | 94.3 | 100.9 |
+| slew, output rise, FO4 (ps) | 31.9 | 29.1 | 32.4 | 35.1 |
+| slew, output fall, FO4 (ps) | 33.0 | 30.1 | 33.5 | 31.9 |
+| delay, output rise, 10 fF (ps) | 90.1 | 82.0 | 91.4 | 94.1 |
+| delay, output fall, 10 fF (ps) | 90.9 | 82.0 | 92.3 | 97.9 |
+| slew, output rise, 10 fF (ps) | 29.7 | 26.9 | 30.1 | 31.1 |
+| slew, output fall, 10 fF (ps) | 30.8 | 28.0 | 31.2 | 28.9 |
+| internal energy, rise plus fall, FO4 (fJ) | 15.61 | 15.95 | 15.57 | 19.12 |
+| internal energy, rise plus fall, 10 fF (fJ) | 15.55 | 15.89 | 15.52 | 19.00 |
+| leakage, mean over states (pW) | 146.6 | 571.9 | 125.6 | 156.7 |
+
 ## CLKBUF_X4
 
 | CLKBUF_X4 A (kit sg13g2_buf_4 A) | nominal | speed-up | slow-down | sg13g2_buf_4 |
@@ -77,6 +134,20 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 | internal energy, rise plus fall, FO4 (fJ) | 27.21 | 27.82 | 27.16 | 31.94 |
 | internal energy, rise plus fall, 10 fF (fJ) | 27.14 | 27.77 | 27.08 | 31.55 |
 | leakage, mean over states (pW) | 250.1 | 958.9 | 215.2 | 297.8 |
+
+## TIEHI
+
+| TIEHI (kit sg13g2_tiehi) | nominal | speed-up | slow-down | sg13g2_tiehi |
+|---|---|---|---|---|
+| area (um2) | 4.84 | 4.84 | 4.84 | 7.26 |
+| leakage, mean over states (pW) | 35.1 | 35.5 | 35.0 | 53.2 |
+
+## TIELO
+
+| TIELO (kit sg13g2_tielo) | nominal | speed-up | slow-down | sg13g2_tielo |
+|---|---|---|---|---|
+| area (um2) | 4.84 | 4.84 | 4.84 | 7.26 |
+| leakage, mean over states (pW) | 35.1 | 35.5 | 35.0 | 54.3 |
 
 ## DFFR_X1
 
@@ -100,4 +171,4 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 
 ## Run
 
-This report was written by `python -m chirb.compare` on commit c907198 with uncommitted changes, in 22 s on 3 workers.
+This report was written by `python -m chirb.compare` on commit 1d1c856, in 29 s on 3 workers.
