@@ -13,9 +13,7 @@ from .template import Template
 
 # The lines along which the columns are read, relative to the template's bands. They
 # cross every device that flexcell draws and miss its taps, which lie along the rails.
-# The NMOS line lies below the template's band, because the first stage of flexcell's
-# buf_x2 ends at 0.60 um.
-NMOS_PROBE = -0.2
+NMOS_PROBE = 0.05
 PMOS_PROBE = 0.5
 
 
