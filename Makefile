@@ -59,13 +59,22 @@ build/verilog/chirb.v: lib/chirb_typ_1p20V_25C_nominal.lib $(wildcard cells/*/*.
 verilog: build/verilog/chirb.v
 	cp build/verilog/chirb.v verilog/
 
-# the routed block on the project's platform, from the committed LEF and typical nominal Liberty
-BLOCK := $(wildcard flow/platform/* flow/block/*) spec/template.toml lef/chirb.lef lib/chirb_typ_1p20V_25C_nominal.lib
+# a design placed and routed on the project's platform, from the committed LEF and typical nominal Liberty:
+# the block of flow/block, or with DESIGN=FOLDER any folder laid out like it, in build/NAME
+DESIGN ?= flow/block
+DESIGN_GDS := build/$(notdir $(abspath $(DESIGN)))/6_final.gds
+FLOW := $(wildcard flow/*.sh flow/*.tcl flow/*.py flow/platform/*) spec/template.toml lef/chirb.lef lef/chirb_site.lef \
+	lib/chirb_typ_1p20V_25C_nominal.lib
 
-build/block/6_final.gds: $(GDS) $(BLOCK) $(VENV)/done
-	bash flow/block/run.sh
+build/block/6_final.gds: $(GDS) $(FLOW) $(wildcard flow/block/*) $(VENV)/done
+	bash flow/run.sh flow/block
 
-block: build/block/6_final.gds
+ifneq ($(DESIGN_GDS),build/block/6_final.gds)
+$(DESIGN_GDS): $(GDS) $(FLOW) $(wildcard $(DESIGN)/*) $(VENV)/done
+	bash flow/run.sh $(DESIGN)
+endif
+
+block: $(DESIGN_GDS)
 
 # klayout-pex netlist of the bench segment, read by the bias benches
 KPEX_CELLS := ISOCAP BIASTAP INV_X1 CLKBUF_X4

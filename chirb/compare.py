@@ -13,7 +13,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import build, lef, logic, runs, sequential
+from . import build, lef, logic, runs, search, sequential
 from .runs import CharacteriseError
 
 ROOT = runs.ROOT
@@ -33,6 +33,8 @@ SLEW_INDEX = 1
 # master and slave latch nodes of the kit's flip-flop in its extracted netlist: net6 is the inverse of
 # the master's value (D through the inverter db while CLK is low) and net2 the inverse of the stored value
 KIT_LATCH_NODES = {"sg13g2_dfrbp_1": ("net6", "net2")}
+# the flip-flop's constraints that both cells are searched for, at the typical nominal point only
+CONSTRAINTS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 
 
 class CompareError(CharacteriseError):
@@ -185,14 +187,41 @@ def flipflop_bench(flop, corner, config, folder):
                 raise CompareError(f"{folder}: CLK to {flop.output} {edge} at {load:g} pF gave {delay:g} ns, {out_slew:g} ns")
             energy = sequential.event_energy(values, corner, event, 0, k, states, load, value == 1)
             found[edge, k] = (delay, out_slew, energy)
+    if corner.name == POINTS[0]:
+        found["constraints"] = flipflop_constraints(flop, corner, config, folder / "constraints")
     leakage = sum(watts for _, _, watts in states) / len(states)
     return found, leakage
+
+
+def flipflop_constraints(flop, corner, config, folder):
+    """Setup and hold of D for each D edge, with D and CLK both at the bench's slew, each where CLK to Q is
+    pushed out by the settings' push-out over its value with D set up long before: {"setup_rise": ns, ...}."""
+    slew = config["slews_ns"][SLEW_INDEX]
+    one = dict(config, clock_slews_ns=[slew])
+    reference = sequential.references(flop, corner, one, Path(folder) / "references")
+    low, high = config["first_bracket_ns"]
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as runs:
+        for kind, edge in CONSTRAINTS:
+            point = sequential.Point(kind, edge, flop.data, slew, slew)
+            output_edge = "rise" if sequential.expected_output(flop, point) else "fall"
+            if (0, output_edge) not in reference:
+                raise CompareError(f"{folder}: no CLK to {flop.output} {output_edge} reference at {slew:g} ns")
+            delay = reference[0, output_edge]
+            passes = sequential.passes_function(flop, corner, one, point, Path(folder) / f"{kind}_{edge}", runs, delay)
+            found[f"{kind}_{edge}"] = search.find_edge(passes, (low + high) / 2, (high - low) / 2, one)
+    return found
+
+
+def constraint_figures(found):
+    """The constraints of flipflop_constraints in ps, under the keys of ROWS."""
+    return {f"{key}_ps": value * 1e3 for key, value in found.items()}
 
 
 def flipflop_result(cell, future):
     found, leakage = future.result()
     arc = {"cin_ff": found["cin"]["D"] * 1e3, "fo4_ff": found["fo4"] * 1e3,
-           "clock_cin_ff": found["cin"]["CLK"] * 1e3, **_edges(found)}
+           "clock_cin_ff": found["cin"]["CLK"] * 1e3, **_edges(found), **constraint_figures(found.get("constraints", {}))}
     return {"area": cell.area, "leakage_pw": leakage * 1e12, "arcs": {"CLK": arc}}
 
 
@@ -259,20 +288,27 @@ ROWS = (("area", "area (um2)", "{:.2f}"), ("cin_ff", "input capacitance (fF)", "
         ("delay_rise_fixed_ps", "delay, output rise, 10 fF (ps)", "{:.1f}"), ("delay_fall_fixed_ps", "delay, output fall, 10 fF (ps)", "{:.1f}"),
         ("slew_rise_fixed_ps", "slew, output rise, 10 fF (ps)", "{:.1f}"), ("slew_fall_fixed_ps", "slew, output fall, 10 fF (ps)", "{:.1f}"),
         ("energy_fo4_fj", "internal energy, rise plus fall, FO4 (fJ)", "{:.2f}"), ("energy_fixed_fj", "internal energy, rise plus fall, 10 fF (fJ)", "{:.2f}"),
-        ("leakage_pw", "leakage, mean over states (pW)", "{:.1f}"))
+        ("leakage_pw", "leakage, mean over states (pW)", "{:.1f}"),
+        ("setup_rise_ps", "setup, D rise (ps)", "{:.1f}"), ("setup_fall_ps", "setup, D fall (ps)", "{:.1f}"),
+        ("hold_rise_ps", "hold, D rise (ps)", "{:.1f}"), ("hold_fall_ps", "hold, D fall (ps)", "{:.1f}"))
 
 
 def table(name, result):
-    """Markdown rows of one cell: each figure at the three bias points and the kit cell's."""
+    """Markdown rows of one cell: each figure at the three bias points and the kit cell's. A cell without an
+    input, such as a tie cell, has its area and leakage alone."""
     kit = result["kit"]
     lines = []
-    for pin in result["points"][POINTS[0]]["arcs"]:
+    for pin in list(result["points"][POINTS[0]]["arcs"]) or [None]:
         kit_pin = result["kit_pins"].get(pin, pin)
-        lines += [f"| {name} {pin} (kit {kit} {kit_pin}) | nominal | speed-up | slow-down | {kit} |", "|---|---|---|---|---|"]
+        title = f"{name} {pin} (kit {kit} {kit_pin})" if pin else f"{name} (kit {kit})"
+        lines += [f"| {title} | nominal | speed-up | slow-down | {kit} |", "|---|---|---|---|---|"]
         for key, label, form in ROWS:
             cells = []
             for source in [result["points"][point] for point in POINTS] + [result["kit_result"]]:
-                value = source[key] if key in source else source["arcs"][pin if source is not result["kit_result"] else kit_pin].get(key)
+                if key in source or pin is None:
+                    value = source.get(key)
+                else:
+                    value = source["arcs"][pin if source is not result["kit_result"] else kit_pin].get(key)
                 cells.append(form.format(value) if value is not None else "")
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
         lines.append("")
@@ -284,6 +320,12 @@ def _commit():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
     commit = run.stdout.strip() or "unknown"
     return commit + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def _cores():
+    """The cores this run may use, in words."""
+    cores = sorted(os.sched_getaffinity(0))
+    return "core " + str(cores[0]) if len(cores) == 1 else "cores " + ", ".join(map(str, cores[:-1])) + f" and {cores[-1]}"
 
 
 def bias_points():
@@ -313,22 +355,29 @@ def report(results, command, seconds, workers):
              "current and the load's C V squared, as in the Liberty power tables. The flip-flop's row gives CLK to Q "
              "with D set up long before the clock, and its energy is that of the two capturing clock edges. Its input "
              "capacitance row is D's, so its FO4 load differs from the kit cell's by the ratio of the two D pins, and "
-             "the 10 fF rows set the two flip-flops against each other at the same load.", ""]
+             "the 10 fF rows set the two flip-flops against each other at the same load.", "",
+             f"Both flip-flops' setup and hold rows are found at the typical nominal point alone, with D and CLK both "
+             f"{slew:g} ns ramps and {config['load_pf'] * 1e3:g} fF on Q, by the searches that write the Liberty "
+             f"constraint tables. Each is the setup or hold at which CLK to Q is pushed out by "
+             f"{config['push_out'] * 100:g} % over its value with D set up long before.", ""]
     for name, result in results.items():
         lines += [f"## {name}", ""] + table(name, result)
     lines += ["## Run", "",
-              f"This report was written by `{command}` on commit {_commit()}, in {seconds:.0f} s on {workers} workers.", ""]
+              f"This report was written by `{command}` on commit {_commit()}, in {seconds:.0f} s on {workers} workers ({_cores()}).", ""]
     return "\n".join(lines)
 
 
 def summary_line(name, result):
     """One line for the datasheet: the FO4 delays at nominal bias, the area and the leakage against the kit cell's."""
     own, kit = result["points"][POINTS[0]], result["kit_result"]
-    pin = next(iter(own["arcs"]))
-    kit_pin = result["kit_pins"].get(pin, pin)
-    mine, theirs = own["arcs"][pin], kit["arcs"][kit_pin]
-    return (f"Against {result['kit']} at typ, nominal bias: FO4 delay rise {mine['delay_rise_fo4_ps']:.1f} ps "
-            f"({theirs['delay_rise_fo4_ps']:.1f} ps), fall {mine['delay_fall_fo4_ps']:.1f} ps ({theirs['delay_fall_fo4_ps']:.1f} ps), "
+    delays = ""
+    if own["arcs"]:
+        pin = next(iter(own["arcs"]))
+        kit_pin = result["kit_pins"].get(pin, pin)
+        mine, theirs = own["arcs"][pin], kit["arcs"][kit_pin]
+        delays = (f"FO4 delay rise {mine['delay_rise_fo4_ps']:.1f} ps ({theirs['delay_rise_fo4_ps']:.1f} ps), "
+                  f"fall {mine['delay_fall_fo4_ps']:.1f} ps ({theirs['delay_fall_fo4_ps']:.1f} ps), ")
+    return (f"Against {result['kit']} at typ, nominal bias: {delays}"
             f"area {own['area']:.2f} um2 ({kit['area']:.2f} um2), leakage {own['leakage_pw']:.1f} pW ({kit['leakage_pw']:.1f} pW).")
 
 

@@ -116,6 +116,10 @@ def describe(name, figures):
         return (f"D flip-flop, stored on the rising edge of {options['clocked_on']} and cleared while "
                 f"{options['clear'].lstrip('!')} is low. {outputs['IQ']} follows the stored value and "
                 f"{outputs['IQN']} is its complement.")
+    if options.get("function") in ("0", "1"):
+        rail = "VDD" if options["function"] == "1" else "VSS"
+        return (f"Tie cell. {figures['function'].strip()}, driven from {rail} through a transistor, so that a "
+                "constant input of a design is held by a cell and not tied to a rail.")
     if "function" in options:
         return "Combinational. " + figures["function"].strip()
     role = ROLES.get(options.get("class", ""))

@@ -18,6 +18,8 @@ from .kit import RULES
 STRAP = RULES["Cnt.a"] + 0.05
 # a gate contact beside its gate column: its poly pad overlaps the column by 15 nm
 PAD_OFFSET = RULES["Gat.a"] / 2 + RULES["Cnt.d"] + RULES["Cnt.a"] / 2 - 0.015
+# the gate name of a column that has no device in one band
+HALF = "~"
 # least distance from an active edge to a cell side: half of Act.b, and pSD.c for P+ active
 NMOS_MARGIN = RULES["Act.b"] / 2
 PMOS_MARGIN = max(RULES["Act.b"] / 2, RULES["pSD.c"])
@@ -147,7 +149,9 @@ def place(cell, plan, nets, rail_nets=("vss", "vdd"), widths=None, cuts=None, sp
     starts at the band's bottom and the PMOS active ends at the band's top, with a step in the
     diffusion between devices of unequal width. cuts maps a gate's index to the top of its NMOS
     half and the bottom of its PMOS half; only such a column may carry a different net in each
-    band. spacing maps a gate's index to the least distance from that gate to the next.
+    band. spacing maps a gate's index to the least distance from that gate to the next. A gate named
+    HALF in one band has no device there: that band's diffusion runs on under it, and the column,
+    which must be cut, is drawn in the other band only.
     """
     t = cell.template
     cuts, spacing = cuts or {}, spacing or {}
@@ -156,6 +160,9 @@ def place(cell, plan, nets, rail_nets=("vss", "vdd"), widths=None, cuts=None, sp
     if len(gate_nets["nmos"]) != len(gate_nets["pmos"]) or any(
             one != other for k, (one, other) in enumerate(zip(gate_nets["nmos"], gate_nets["pmos"])) if k not in cuts):
         raise ValueError(f"{plan.name}: NMOS gates {gate_nets['nmos']} and PMOS gates {gate_nets['pmos']} are not in one order")
+    halves = {k: band for band in ("nmos", "pmos") for k, net in enumerate(gate_nets[band]) if net == HALF}
+    if any(k not in cuts or gate_nets["nmos"][k] == gate_nets["pmos"][k] for k in halves):
+        raise ValueError(f"{plan.name}: a gate missing from one band must be cut and present in the other")
     spans = _spans(t, plan.name, widths or {}, len(gate_nets["nmos"]))
     distances = [_distances(plan.name, band, runs, spans[band]) for band, runs in segments.items()]
     steps = [max(pair + (spacing.get(k, 0),)) for k, pair in enumerate(zip(*distances))]
@@ -170,7 +177,8 @@ def place(cell, plan, nets, rail_nets=("vss", "vdd"), widths=None, cuts=None, sp
     draw.row_frame(cell)
 
     widest = {band: max(spans[band], key=lambda span: span[1] - span[0]) for band in spans}
-    placed = Placed(width, list(zip(xs, [nets[n] for n in gate_nets["nmos"]])), [], [], {},
+    gate_net = [pmos if nmos == HALF else nmos for nmos, pmos in zip(gate_nets["nmos"], gate_nets["pmos"])]
+    placed = Placed(width, list(zip(xs, [nets[n] for n in gate_net])), [], [], {},
                     contact_rows(*widest["nmos"]), contact_rows(*widest["pmos"]))
     half_gate = RULES["Gat.a"] / 2
     for band, runs in segments.items():
@@ -216,6 +224,16 @@ def place(cell, plan, nets, rail_nets=("vss", "vdd"), widths=None, cuts=None, sp
             cell.box("GatPoly", snap(x - half_gate), bottom, snap(x + half_gate), top)
             continue
         nmos_top, pmos_bottom = (snap(y) for y in cuts[k])
+        if halves.get(k) == "nmos":
+            if pmos_bottom > spans["pmos"][k][0] - RULES["Gat.c"] + 1e-9 or pmos_bottom < spans["nmos"][k][1] + RULES["Gat.d"] - 1e-9:
+                raise ValueError(f"{plan.name}: PMOS half of gate {k} from {pmos_bottom} um has no end cap or comes near the NMOS diffusion")
+            cell.box("GatPoly", snap(x - half_gate), pmos_bottom, snap(x + half_gate), top)
+            continue
+        if halves.get(k) == "pmos":
+            if nmos_top < spans["nmos"][k][1] + RULES["Gat.c"] - 1e-9 or nmos_top > spans["pmos"][k][0] - RULES["Gat.d"] + 1e-9:
+                raise ValueError(f"{plan.name}: NMOS half of gate {k} up to {nmos_top} um has no end cap or comes near the PMOS diffusion")
+            cell.box("GatPoly", snap(x - half_gate), bottom, snap(x + half_gate), nmos_top)
+            continue
         if (nmos_top < spans["nmos"][k][1] + RULES["Gat.c"] - 1e-9 or pmos_bottom > spans["pmos"][k][0] - RULES["Gat.c"] + 1e-9
                 or pmos_bottom - nmos_top < RULES["Gat.b"] - 1e-9):
             raise ValueError(f"{plan.name}: cut of gate {k} at {nmos_top} and {pmos_bottom} um leaves no end cap or no Gat.b")

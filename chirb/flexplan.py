@@ -13,7 +13,9 @@ from .template import Template
 
 # The lines along which the columns are read, relative to the template's bands. They
 # cross every device that flexcell draws and miss its taps, which lie along the rails.
-NMOS_PROBE = 0.05
+# The NMOS line lies below the template's band, because the first stage of flexcell's
+# buf_x2 ends at 0.60 um.
+NMOS_PROBE = -0.2
 PMOS_PROBE = 0.5
 
 

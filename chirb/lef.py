@@ -1,4 +1,5 @@
-"""LEF abstracts written from the cells' GDS: every piece of metal goes under a PIN or an OBS."""
+"""LEF abstracts written from the cells' GDS: every piece of metal goes under a PIN or an OBS, and a bias pin
+without metal lies on its well."""
 
 import re
 import tomllib
@@ -11,6 +12,9 @@ from .kit import LAYERS
 METALS = ["Metal1", "Metal2"]
 VIAS = {("Metal1", "Metal2"): "Via1"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND", "VNW": "POWER", "VPW": "GROUND"}
+# masterslice layers of the platform's technology LEF that carry the bias pins of a cell without bias metal,
+# and the GDS text layer of each well's label
+WELLS = {"VNW": ("NWell", "NWell.pin"), "VPW": ("PWell", "Substrate.text")}
 
 
 class LefError(ValueError):
@@ -75,6 +79,23 @@ def _nets(layout, cell):
     return nets
 
 
+def _wells(layout, cell, outline):
+    """{port: Region} of each well inside the outline that holds its port's label: the NWell, and the isolated
+    p-well (nBuLay outside the NWell)."""
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    inside = db.Region(outline)
+    nwell = region("NWell") & inside
+    areas = {"VNW": nwell, "VPW": (region("nBuLay") & inside) - nwell}
+    found = {}
+    for port, (_, text_layer) in WELLS.items():
+        for text in db.Texts(cell.begin_shapes_rec(layout.layer(*LAYERS[text_layer]))).each():
+            if text.string == port and areas[port].interacting(db.Region(db.Box(text.position(), text.position()).enlarged(1))).count():
+                found[port] = areas[port]
+    return found
+
+
 def _shapes(region, dbu, indent):
     lines = []
     for polygon in region.merged().each():
@@ -116,6 +137,7 @@ def macro(folder, gds, template):
     if abs(height - template.height) > 1e-6:
         raise LefError(f"{name}: height {height:g} um is not the template's {template.height:g} um")
     nets = _nets(layout, cell)
+    wells = _wells(layout, cell, outline)
     unknown = sorted(set(nets) - set(ports) - {None})
     if unknown:
         raise LefError(f"{name}: labelled metal {unknown} is no port of the CDL")
@@ -131,6 +153,10 @@ def macro(folder, gds, template):
             lines.append("    SHAPE ABUTMENT ;")
         if port in nets:
             lines += ["    PORT", *_layers(nets[port], dbu, "      "), "    END"]
+        elif port in WELLS:
+            if port not in wells:
+                raise LefError(f"{name}: bias port {port} has neither metal nor a label on its well")
+            lines += ["    PORT", f"      LAYER {WELLS[port][0]} ;", *_shapes(wells[port], dbu, "        "), "    END"]
         elif use == "SIGNAL":
             raise LefError(f"{name}: signal port {port} has no labelled metal")
         lines.append(f"  END {port}")

@@ -26,6 +26,12 @@ def _when(levels):
     return " & ".join(pin if level else f"!{pin}" for pin, level in levels.items())
 
 
+def _leakage(levels, watts, indent):
+    """One leakage_power group; a cell without inputs, such as a tie cell, has one state and no condition."""
+    when = f'{indent}  when : "{_when(levels)}";\n' if levels else ""
+    return f"{indent}leakage_power () {{\n{when}{indent}  value : {watts:.5g};\n{indent}}}\n"
+
+
 def _pg_pins(ports, indent):
     kinds = {"VDD": "primary_power", "VSS": "primary_ground", "VNW": "nwell", "VPW": "pwell"}
     return "".join(f"{indent}pg_pin ({port}) {{\n{indent}  pg_type : {kinds[port]};\n{indent}  voltage_name : {port};\n{indent}}}\n"
@@ -39,7 +45,7 @@ def cell_text(cell, arcs, states, config):
     out = [f"  cell ({cell.name}) {{\n", f"    area : {cell.area:g};\n",
            f"    cell_leakage_power : {sum(leak) / len(leak):.5g};\n"]
     for (levels, _), watts in zip(states, leak):
-        out.append(f"    leakage_power () {{\n      when : \"{_when(levels)}\";\n      value : {watts:.5g};\n    }}\n")
+        out.append(_leakage(levels, watts, "    "))
     out.append(_pg_pins(cell.ports, "    "))
     by_pin = {arc.pin: tables for arc, tables in arcs.items()}
     for pin in cell.inputs:
@@ -110,7 +116,7 @@ def flipflop_text(flop, figures, states, config):
     for (levels, stored, _), watts in zip(states, leak):
         # with the clear asserted the stored value is fixed, so the output is left out of the condition
         state = levels | ({flop.output: stored} if levels[flop.clear] else {})
-        out.append(f"    leakage_power () {{\n      when : \"{_when(state)}\";\n      value : {watts:.5g};\n    }}\n")
+        out.append(_leakage(state, watts, "    "))
     out.append(_pg_pins(cell.ports, "    "))
     out.append(f"    ff (IQ, IQN) {{\n      clocked_on : \"{flop.clock}\";\n      next_state : \"{flop.data}\";\n"
                f"      clear : \"!{flop.clear}\";\n    }}\n")

@@ -113,7 +113,7 @@ def timing_deck(cell, corner, arc, side, slew, loads, config, stretch=1):
 
 
 def leakage_deck(cell, corner):
-    """Every input vector as its own copy with its own supplies, at the operating point."""
+    """Every input vector as its own copy with its own supplies, at the operating point, with each output's level."""
     lines = [f"* {cell.name} leakage, corner {corner.name}\n", header(corner), f".include {cell.netlist}\n"]
     names, vectors = [], list(itertools.product((0, 1), repeat=len(cell.inputs)))
     for k, vector in enumerate(vectors):
@@ -122,10 +122,11 @@ def leakage_deck(cell, corner):
         lines.append(supplies(corner, k))
         lines += [f"vin{k}_{pin.lower()} in{k}_{pin} 0 {corner.vdd * level:g}\n" for pin, level in zip(cell.inputs, vector)]
         lines.append(instance(cell, k, nets))
-        names += [f"i_{supply}_{k}" for supply in corner.levels()]
+        names += [f"i_{supply}_{k}" for supply in corner.levels()] + [f"v_{pin}_{k}" for pin in cell.outputs]
     lines.append(".control\nset num_threads=1\nop\n")
     lines += [f"let i_{supply}_{k} = i(v{supply.lower()}_{k})\nprint i_{supply}_{k}\n"
               for k in range(len(vectors)) for supply in corner.levels()]
+    lines += [f"let v_{pin}_{k} = v(out{k}_{pin})\nprint v_{pin}_{k}\n" for k in range(len(vectors)) for pin in cell.outputs]
     lines.append(".endc\n.end\n")
     return "".join(lines), names, vectors
 
@@ -251,11 +252,18 @@ def characterise_leakage(cell, corner, out, pool):
 
 
 def leakage_states(cell, corner, values, vectors):
-    """[(input levels, watts)] for every input vector, from all supplies."""
+    """[(input levels, watts)] for every input vector, from all supplies. An output away from the rail that the
+    function gives, as a tie cell's would be with its function wrong, stops the build."""
     states = []
     for k, vector in enumerate(vectors):
+        levels = dict(zip(cell.inputs, vector))
+        high = evaluate(cell.function, levels)
+        for pin in cell.outputs:
+            if not at_rail(values[f"v_{pin}_{k}"], high, corner.vdd):
+                raise CharacteriseError(f"{cell.name}: {pin} is at {values[f'v_{pin}_{k}']:.4g} V with inputs {levels or 'none'} "
+                                        f"at {corner.name}, not at the {'high' if high else 'low'} rail that {cell.function!r} gives")
         watts = sum(volts * -values[f"i_{supply}_{k}"] for supply, volts in corner.levels().items())
-        states.append((dict(zip(cell.inputs, vector)), watts))
+        states.append((levels, watts))
     return states
 
 

@@ -106,13 +106,13 @@ The third reading studied the bias rows on the klayout-pex chain and the extract
      - the locked corners carry both wells at each bias point, and the sign-off's arcs check simulates each of the six Liberty files at its own wells; the sign-off's bias_sweep bench (chirb/benches/bias_sweep.py) steps the trim path with VNW = VDD - VPW at typ and slow and reports the smaller edge's range; ``test_bias_sweep.py::test_the_trim_path_moves_both_wells`` and ``test_the_deck_sets_both_wells_at_every_point`` hold the deck to it; ``test_liberty.py::test_delay_falls_from_slowdown_to_speedup`` holds both edges of every logic cell at every table point in the order slow-down, nominal, speed-up
    * - 17
      - slow-down reverse bias of 0.05 V; the bias_stress bench runs the slow, typical and fast models at 1.08, 1.20 and 1.32 V against every bias point; NAND2_X1's stack node is mended in its circuit
-     - the sign-off's bias_stress bench (chirb/benches/bias_stress.py), with ``test_bias_stress.py::test_every_process_and_supply_meets_every_published_point``, ``test_every_process_runs_its_own_models_at_its_own_temperature`` (each deck read back for its model section and temperature) and ``test_just_under_the_limit_passes_and_just_over_fails`` (1.599 and 1.601 V); DFFR_X1's slave keeper is not built yet (the redesign of DFFR_X1), so the row stays open in signoff/pending with its figure
+     - the sign-off's bias_stress bench (chirb/benches/bias_stress.py), with ``test_bias_stress.py::test_every_process_and_supply_meets_every_published_point``, ``test_every_process_runs_its_own_models_at_its_own_temperature`` (each deck read back for its model section and temperature) and ``test_just_under_the_limit_passes_and_just_over_fails`` (1.599 and 1.601 V); with the mended NAND2_X1 and the redrawn DFFR_X1 the bench finds at most 1.536 V (NAND2_X1, ff, 1.32 V, slow-down) and DFFR_X1 at 1.476 V, so the row is met
    * - 18
      - DFFR_X1 with D buffered, clock drivers sized for their wiring, Q and QN buffered, and a slave keeper with no floating node
-     - not built yet (the redesign of DFFR_X1)
+     - ``test_dffr_robustness.py::test_pulse_on_d_beyond_a_rail_leaves_q`` pulses D below ground and above VDD while the master is closed and ``test_reset_with_clk_high_keeps_every_device_within_the_limit`` drops RESET_B with CLK high, both on the extracted netlist (the earlier circuit failed all three: Q flipped for D at -0.9 V and at 2.1 V, and 1.669 V from s1 to sn9); the bias_stress bench over every process, supply and bias point; reports/kit_comparison.md sets D's capacitance, CLK to Q, setup and hold against sg13g2_dfrbp_1 on one definition
    * - 19
      - BUF_X2, TIEHI and TIELO first among the rest of the core, and the usual steps of OpenROAD-flow-scripts in the platform
-     - not built yet (the cells and platform steps that OpenROAD needs)
+     - ``test_flow.py::test_constants_and_a_flip_flop_without_reset_take_the_tie_cells`` synthesises a constant and a flip-flop without reset onto the Liberty; ``test_every_cell_the_platform_names_is_in_the_lef_and_the_liberty`` with ``test_cell_or_pin_that_does_not_exist_is_found`` reads the platform's configuration; ``test_views.py::test_every_bias_pin_of_the_committed_lef_has_a_shape`` holds the bias pins to a shape OpenROAD reads; the sign-off's routed check on the block of ``make block``, which runs CTS, repair_design and repair_timing and uses BUF_X2, TIEHI and TIELO
    * - 20
      - one flip-flop per deck, and constraint searches that start from the neighbouring point and step on the measured CLK to Q
      - ``test_sequential.py::test_stepped_search_and_bisection_agree_on_one_setup_point`` runs one setup point of DFFR_X1 by both searches and holds them within the 2 ps resolution; ``test_search.py::test_edge_outside_the_first_steps_widens_the_search_or_fails``, ``test_clock_to_output_that_is_not_monotonic_fails`` and ``test_missing_measurement_stops_the_search`` hold the search to its failures; studies/constraint_search compares both searches at every table point of the six corner and bias points; the README's build section gives the two-core times, and signoff/pending holds the characterisation time over its budget

@@ -17,6 +17,8 @@ from conftest import ROOT
 
 NETLISTS = ROOT / "build" / "extracted"
 CORNERS = runs.corners()
+# the tie cells have no input, so no timing deck
+TIMED = [name for name in runs.LOGIC_CELLS if runs.load_cell(name, NETLISTS).inputs]
 
 
 def figures(name, corner, slew, config, folder):
@@ -37,7 +39,7 @@ def run_all(tmp_path, settings):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {(name, corner.name, slew, label): pool.submit(figures, name, corner, slew, config,
                                                               tmp_path / f"{name}_{corner.name}_{slew:g}_{label}")
-                for name in runs.LOGIC_CELLS for corner in CORNERS for slew in slews
+                for name in TIMED for corner in CORNERS for slew in slews
                 for label, config in settings.items()}
         return {key: job.result() for key, job in jobs.items()}
 
@@ -48,7 +50,7 @@ def measured(tmp_path_factory):
     return run_all(tmp_path_factory.mktemp("accuracy"), settings)
 
 
-@pytest.mark.parametrize("name", runs.LOGIC_CELLS)
+@pytest.mark.parametrize("name", TIMED)
 def test_production_settings_hold_the_fine_step(measured, name):
     problems = [(corner, slew, problem) for cell, corner, slew, label in measured if cell == name and label == "fine"
                 for problem in logic.accuracy_problems(measured[cell, corner, slew, "fine"], measured[cell, corner, slew, "production"])]

@@ -115,6 +115,10 @@ def test_every_input_toggles_under_every_side_state():
     assert {"A1": 1, "A2": 1} in levels and levels[-1] == {"A1": 0, "A2": 0}
 
 
+def test_cell_without_input_holds_one_level():
+    assert stress.combinational_levels(()) == [{}]
+
+
 def test_flipflop_stores_both_values_and_clears_in_both_clock_phases():
     flop = stress.sequential.load("DFFR_X1", EXTRACTED)
     levels = stress.flipflop_levels(flop)
@@ -311,3 +315,14 @@ def test_failed_simulation_fails(tmp_path):
     header = HEADER + f".include {tmp_path / 'absent.spice'}\n"
     with pytest.raises(CharacteriseError, match="ngspice"):
         stress.measure(header, inv, ["INV_X1"], [SPEEDUP], tmp_path)
+
+
+def test_tie_cells_are_judged_with_their_loads(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in netlist("INV_X1", "TIEHI", "TIELO")))
+    found = stress.measure(HEADER, cells, ["TIEHI", "TIELO"], [SPEEDUP], tmp_path)
+    for name in ("TIEHI", "TIELO"):
+        terminal = found[name].terminal
+        # each output sits at its rail and drives an INV_X1, so VDD lies across some device of the cell or its load
+        assert 1.2 - 0.005 <= terminal.volts < LIMIT and terminal.device.owner == name
+        assert found[name].forward.volts >= 0.30 - 0.005

@@ -152,3 +152,43 @@ def test_garbled_step_setting_names_its_key(tmp_path, change, message):
     broken.write_text(text.replace(old, new, 1))
     with pytest.raises(CharacteriseError, match=message):
         runs.settings(broken, fine=True)
+
+
+# tie cells: a constant function, no input
+
+def tie(name, function):
+    return Cell(name, ("Y", "VDD", "VSS", "VNW", "VPW"), (), ("Y",), function, 1.0, 1.0, CASES)
+
+
+def characterised(tmp_path, one):
+    with runs.pool(1) as pool:
+        return logic.collect(logic.start(one, TYP, config(), tmp_path, pool), TYP, config())
+
+
+@pytest.mark.parametrize("name, function", [("TIEUP", "1"), ("TIEDOWN", "0")])
+def test_tie_cell_has_one_leakage_state_and_no_arc(tmp_path, name, function):
+    one = tie(name, function)
+    _, tables, states = characterised(tmp_path, one)
+    assert tables == {}
+    (levels, watts), = states
+    assert levels == {} and watts == pytest.approx(1.2 ** 2 / 1e6, rel=1e-3)
+    path = tmp_path / "tie.lib"
+    path.write_text(liberty.library(TYP, config(), {name: (one, tables, states)}, []))
+    group = liberty.read(path).get_group("cell", name)
+    pin = group.get_group("pin", "Y")
+    assert str(pin["direction"]) == "output" and str(pin["function"]).strip('"') == function
+    assert not pin.get_groups("timing") and not pin.get_groups("internal_power")
+    leakage, = group.get_groups("leakage_power")
+    assert leakage["when"] is None and float(leakage["value"]) == pytest.approx(1.44e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, function, rail", [("TIEUP", "0", "low"), ("TIEDOWN", "1", "high")])
+def test_tie_cell_off_its_function_fails(tmp_path, name, function, rail):
+    with pytest.raises(CharacteriseError, match=f"{name}: Y is at .* not at the {rail} rail that '{function}' gives"):
+        characterised(tmp_path, tie(name, function))
+
+
+def test_constant_function_ignores_no_pin():
+    assert logic.evaluate("1", {}) is True and logic.evaluate("0", {}) is False
+    with pytest.raises(CharacteriseError, match="names a pin"):
+        logic.evaluate("Y", {})

@@ -11,7 +11,7 @@ from chirb.runs import simulate
 
 CASES = Path(__file__).parent / "cases"
 LIBERTY = branches.ROOT / "lib" / "chirb_typ_1p20V_25C_nominal.lib"
-PORTS = {"CLKBUF_X4": ["A", "Y", "VDD", "VSS", "VNW", "VPW"],
+PORTS = {"CLKBUF_X4": ["A", "Y", "VDD", "VSS", "VNW", "VPW"], "INV_X4": ["A", "Y", "VDD", "VSS", "VNW", "VPW"],
          "DFFR_X1": ["D", "CLK", "RESET_B", "Q", "QN", "VDD", "VSS", "VNW", "VPW"]}
 
 
@@ -68,10 +68,36 @@ def test_not_spef(tmp_path):
 # clock tree and deck
 
 def test_clock_tree():
-    tree, buffers, registers = branches.clock_tree(branches.read_spef(CASES / "branches_tree.spef.txt"))
+    tree, buffers, registers, loads = branches.clock_tree(branches.read_spef(CASES / "branches_tree.spef.txt"))
     assert tree == ["clk", "leaf"]
     assert buffers == {"buffer": ("CLKBUF_X4", "buffer:A", "buffer:Y")}
     assert registers == {"first": ("DFFR_X1", "first:CLK"), "second": ("DFFR_X1", "second:CLK")}
+    assert loads == {}
+
+
+def dummy_load(tmp_path, output=""):
+    """The case's tree with an INV_X4 on the leaf net, as clock-tree synthesis hangs one, its output on the
+    net that output names or open."""
+    text = (CASES / "branches_tree.spef.txt").read_text()
+    text = text.replace("*6 other\n", "*6 other\n*7 load\n*8 beyond\n")
+    text = text.replace("*I *5:CLK I *D DFFR_X1\n", "*I *5:CLK I *D DFFR_X1\n*I *7:A I *D INV_X4\n")
+    if output:
+        text += f"\n*D_NET *8 0.001\n*CONN\n*I *7:Y O *D INV_X4\n*I {output} I *D DFFR_X1\n*CAP\n1 *7:Y 0.001\n*END\n"
+    (tmp_path / "load.spef").write_text(text)
+    return branches.read_spef(tmp_path / "load.spef")
+
+
+def test_dummy_load_on_a_clock_net(tmp_path):
+    nets = dummy_load(tmp_path)
+    _, _, registers, loads = branches.clock_tree(nets)
+    assert loads == {"load": ("INV_X4", "load:A")} and set(registers) == {"first", "second"}
+    text, _ = branches.deck("tree", "", CASES / "branches_tree.spef.txt", nets, ("first", "second"), 0.1, 1.2, 0.0, 1.2, PORTS)
+    assert "xn_load n_load_3aA out_n_load vdd 0 vnw vpw INV_X4" in text
+
+
+def test_dummy_load_that_drives_a_net_fails(tmp_path):
+    with pytest.raises(branches.BenchError, match="the clock load load drives beyond"):
+        branches.clock_tree(dummy_load(tmp_path, "*4:D"))
 
 
 def test_deck_measures_both_pins():
@@ -188,3 +214,11 @@ def test_bench_without_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name)
     assert branches.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_escaped_names_read_as_the_netlist_writes_them(tmp_path):
+    text = (CASES / "branches_tree.spef.txt").read_text().replace("*5 second\n", "*5 count\\[6\\]\\$_DFF_P_\n")
+    (tmp_path / "escaped.spef").write_text(text)
+    _, _, registers, _ = branches.clock_tree(branches.read_spef(tmp_path / "escaped.spef"))
+    assert registers["count[6]$_DFF_P_"] == ("DFFR_X1", "count[6]$_DFF_P_:CLK")
+    assert branches.unescaped("plain") == "plain"

@@ -91,3 +91,20 @@ def test_pin_map_keeps_same_names_and_pairs_the_rest():
     own = runs.Cell("DFFR_X1", (), ("D", "CLK", "RESET_B"), ("Q", "QN"), "", 1, 1, None)
     kit = runs.Cell("sg13g2_dfrbp_1", (), ("CLK", "D", "RESET_B"), ("Q", "Q_N"), "", 1, 1, None)
     assert compare._pin_map(own, kit) == {"D": "D", "CLK": "CLK", "RESET_B": "RESET_B", "Q": "Q", "QN": "Q_N"}
+
+
+def tie_result():
+    points = {point: {"area": 4.84, "leakage_pw": leak, "arcs": {}} for point, leak in zip(compare.POINTS, (1.5, 9.0, 1.2))}
+    return {"kit": "sg13g2_tiehi", "kit_pins": {"Y": "L_HI"}, "points": points,
+            "kit_result": {"area": 7.26, "leakage_pw": 58.1, "arcs": {}}}
+
+
+def test_tie_cell_is_compared_by_area_and_leakage_alone():
+    assert compare.kit_function("sg13g2_tiehi") == "1"
+    lines = compare.table("TIEHI", tie_result())
+    assert lines[0] == "| TIEHI (kit sg13g2_tiehi) | nominal | speed-up | slow-down | sg13g2_tiehi |"
+    assert "| area (um2) | 4.84 | 4.84 | 4.84 | 7.26 |" in lines
+    assert "| leakage, mean over states (pW) | 1.5 | 9.0 | 1.2 | 58.1 |" in lines
+    assert not [line for line in lines if "delay" in line or "capacitance" in line]
+    line = compare.summary_line("TIEHI", tie_result())
+    assert line == ("Against sg13g2_tiehi at typ, nominal bias: area 4.84 um2 (7.26 um2), leakage 1.5 pW (58.1 pW).")

@@ -88,3 +88,11 @@ def test_missing_well_voltage_is_named(lib_folder):
     path.write_text(text.replace("voltage_map (VNW, 0.9);", ""))
     with pytest.raises(datasheet.DatasheetError, match=f"{path}: no voltage_map for both VPW and VNW"):
         datasheet.cell_figures("INV_X1", datasheet.libraries(lib_folder))
+
+
+def test_tie_cell_is_described_by_its_constant(lib_folder):
+    figures = datasheet.cell_figures("TIEHI", datasheet.libraries(lib_folder))
+    assert figures["arcs"] == {} and [pin for pin, kind, _ in figures["pins"] if kind == "output"] == ["Y"]
+    assert datasheet.describe("TIEHI", figures).startswith("Tie cell. Y = 1, driven from VDD through a transistor")
+    figures = datasheet.cell_figures("TIELO", datasheet.libraries(lib_folder))
+    assert datasheet.describe("TIELO", figures).startswith("Tie cell. Y = 0, driven from VSS through a transistor")

@@ -1,11 +1,12 @@
-"""The tap placer of flow/platform: its arithmetic in taps.py and its Tcl in openroad on a small floorplan."""
-
 import importlib.util
 import io
+import json
 import os
+import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -14,9 +15,19 @@ from conftest import ROOT
 PLATFORM = ROOT / "flow" / "platform"
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("taps", PLATFORM / "taps.py")
-taps = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(taps)
+
+
+def script(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+taps = script(PLATFORM / "taps.py")
+cells = script(PLATFORM / "cells.py")
+tech_lef = script(PLATFORM / "tech_lef.py")
+route = script(ROOT / "flow" / "route.py")
 Cell = taps.Cell
 TapError = taps.TapError
 
@@ -183,8 +194,10 @@ def floorplan(tmp_path, die, core):
         pytest.fail("openroad is not on PATH")
     if "FLOW_HOME" not in os.environ:
         pytest.fail("FLOW_HOME must name the flow folder of OpenROAD-flow-scripts")
+    kit = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef"
+    assert tech_lef.main([str(kit), str(tmp_path / "tech.lef")]) == 0
     environment = dict(os.environ, CHIRB_ROOT=str(ROOT), PLATFORM_DIR=str(PLATFORM), CHIRB_PYTHON=sys.executable,
-                       TAPS_DIE=die, TAPS_CORE=core)
+                       TAPS_DIE=die, TAPS_CORE=core, TAPS_TECH_LEF=str(tmp_path / "tech.lef"))
     return subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "taps_floorplan.tcl")], cwd=tmp_path,
                           env=environment, capture_output=True, text=True, timeout=120)
 
@@ -192,6 +205,8 @@ def floorplan(tmp_path, die, core):
 def test_openroad_places_the_columns_in_every_row(tmp_path):
     result = floorplan(tmp_path, "0 0 80 20", "2.4 3.36 77.28 16.8")
     assert result.returncode == 0, result.stdout + result.stderr
+    # the bias pins lie on the wells that the technology LEF now holds
+    assert "ODB-0176" not in result.stdout + result.stderr
     placed = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("placed ")]
     rows = sorted({int(y) for _, _, y, _ in placed})
     assert len(rows) == 4
@@ -210,3 +225,123 @@ def test_openroad_refuses_a_short_row_and_a_narrow_margin(tmp_path):
     result = floorplan(tmp_path, "0 0 40 10", "0.48 3.36 39.36 6.72")
     assert result.returncode != 0
     assert "less than the wells' overhang of 0.68 um" in result.stdout + result.stderr
+
+
+# the cells that the platform names
+
+LIBERTY = ROOT / "lib" / "chirb_typ_1p20V_25C_nominal.lib"
+
+
+def test_every_cell_the_platform_names_is_in_the_lef_and_the_liberty():
+    assert cells.problems(PLATFORM / "config.mk", ROOT / "lef" / "chirb.lef", LIBERTY) == []
+    named = cells.named((PLATFORM / "config.mk").read_text())
+    assert named["TIEHI_CELL_AND_PORT"] == [("TIEHI", ["Y"])] and named["CTS_BUF_LIST"] == [("CLKBUF_X4", [])]
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("CTS_BUF_LIST = CLKBUF_X4", "CTS_BUF_LIST = CLKBUF_X9",
+     ["CTS_BUF_LIST names CLKBUF_X9, which the LEF lacks", "CTS_BUF_LIST names CLKBUF_X9, which the Liberty lacks"]),
+    ("TIELO_CELL_AND_PORT = TIELO Y", "TIELO_CELL_AND_PORT = TIELO Z",
+     ["TIELO_CELL_AND_PORT names TIELO/Z, which the LEF lacks", "TIELO_CELL_AND_PORT names TIELO/Z, which the Liberty lacks"]),
+])
+def test_cell_or_pin_that_does_not_exist_is_found(tmp_path, old, new, problem):
+    text = (PLATFORM / "config.mk").read_text()
+    assert text.count(old) == 1
+    (tmp_path / "config.mk").write_text(text.replace(old, new))
+    assert cells.problems(tmp_path / "config.mk", ROOT / "lef" / "chirb.lef", LIBERTY) == problem
+    assert cells.main([str(tmp_path / "config.mk"), str(ROOT / "lef" / "chirb.lef"), str(LIBERTY)]) == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (("export CTS_BUF_LIST = CLKBUF_X4\n", ""), "CTS_BUF_LIST not set"),
+    (("export CTS_BUF_LIST = CLKBUF_X4\n", "export CTS_BUF_LIST = CLKBUF_X4\nCTS_BUF_LIST ?= BUF_X2\n"), "set twice"),
+    (("ABC_DRIVER_CELL = BUF_X2", "ABC_DRIVER_CELL = $(DRIVER)"), "ABC_DRIVER_CELL names no plain cell"),
+])
+def test_garbled_configuration_fails(tmp_path, change, message):
+    text = (PLATFORM / "config.mk").read_text()
+    assert change[0] in text
+    (tmp_path / "config.mk").write_text(text.replace(*change))
+    with pytest.raises(cells.ConfigError, match=re.escape(message)):
+        cells.problems(tmp_path / "config.mk", ROOT / "lef" / "chirb.lef", LIBERTY)
+
+
+def test_missing_or_empty_view_fails(tmp_path):
+    (tmp_path / "empty.lib").write_text("library (empty) {\n}\n")
+    with pytest.raises(cells.ConfigError, match="no cell"):
+        cells.problems(PLATFORM / "config.mk", ROOT / "lef" / "chirb.lef", tmp_path / "empty.lib")
+    assert cells.main([str(PLATFORM / "config.mk"), str(tmp_path / "none.lef"), str(LIBERTY)]) == 1
+
+
+# the technology LEF with the wells
+
+def test_wells_go_in_front_of_the_first_masterslice_layer():
+    text = "VERSION 5.7 ;\nLAYER LOCKED\n  TYPE MASTERSLICE ;\nEND LOCKED\nLAYER GatPoly\n  TYPE MASTERSLICE ;\nEND GatPoly\n"
+    layers = re.findall(r"(?m)^LAYER (\S+)$", tech_lef.merged(text))
+    assert layers == ["LOCKED", "NWell", "PWell", "GatPoly"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("VERSION 5.7 ;\nLAYER Metal1\nEND Metal1\n", "no LAYER GatPoly"),
+    ("LAYER NWell\nEND NWell\nLAYER GatPoly\nEND GatPoly\n", "already has a layer NWell"),
+])
+def test_technology_lef_without_gatpoly_or_with_a_well_fails(text, message):
+    with pytest.raises(tech_lef.TechError, match=message):
+        tech_lef.merged(text)
+
+
+def test_missing_technology_lef_fails(tmp_path):
+    assert tech_lef.main([str(tmp_path / "none.lef"), str(tmp_path / "out.lef")]) == 1
+    assert not (tmp_path / "out.lef").exists()
+
+
+# detailed-route iterations
+
+def test_iterations_are_counted_in_their_order():
+    metrics = json.loads((CASES / "route_metrics.json").read_text())
+    violations, final, length = route.figures(metrics)
+    assert violations == [31, 12, 9, 7, 6, 5, 4, 3, 2, 1, 0] and final == 0 and length == 2422
+    assert route.lines(CASES / "route_metrics.json")[0] == (
+        "detailed-route iterations: 11, violations after each: 31, 12, 9, 7, 6, 5, 4, 3, 2, 1, 0")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda m: m.pop("detailedroute__route__drc_errors__iter:4"), "do not run from 0 without a gap"),
+    (lambda m: m.update({"detailedroute__route__drc_errors__iter:2": "nine"}), "is not a count"),
+    (lambda m: m.pop("detailedroute__route__wirelength"), "no readable detailedroute__route__wirelength"),
+    (lambda m: m.update({"detailedroute__route__drc_errors": 1}), "1 violations at the end, but 0 after the last"),
+    (lambda m: [m.pop(key) for key in list(m) if "iter:" in key], "no detailed-route iteration"),
+])
+def test_garbled_route_metrics_fail(change, message):
+    metrics = json.loads((CASES / "route_metrics.json").read_text())
+    change(metrics)
+    with pytest.raises(route.RouteError, match=message):
+        route.figures(metrics)
+
+
+def test_missing_or_unreadable_route_metrics_fail(tmp_path):
+    with pytest.raises(route.RouteError, match="not readable"):
+        route.lines(tmp_path / "none.json")
+    (tmp_path / "garbled.json").write_text("{ detailedroute")
+    assert route.main([str(tmp_path / "garbled.json")]) == 1
+
+
+# synthesis onto the Liberty
+
+def test_constants_and_a_flip_flop_without_reset_take_the_tie_cells(tmp_path):
+    """The flow's synthesis on the platform: a plain flip-flop becomes DFFR_X1 with RESET_B on a TIEHI, and the
+    constant outputs come from TIEHI and TIELO."""
+    if shutil.which("yosys") is None or "FLOW_HOME" not in os.environ:
+        pytest.fail("yosys and FLOW_HOME are needed")
+    run = subprocess.run(["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CASES / 'synth_tie' / 'config.mk'}",
+                          f"WORK_HOME={tmp_path}", f"CHIRB_PYTHON={sys.executable}", "NUM_CORES=1", "synth"],
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    netlist = (tmp_path / "results" / "ihp-sg13g2" / "synth_tie" / "base" / "1_2_yosys.v").read_text()
+    instances = {name: (cell, dict(re.findall(r"\.(\w+)\(([^)]*)\)", pins)))
+                 for cell, name, pins in re.findall(r"(?m)^[ \t]*(\w+)[ \t]+(\\?[^\s;(]+)[ \t]*\(([^;]*)\);", netlist)
+                 if cell in ("DFFR_X1", "TIEHI", "TIELO", "BUF_X2", "INV_X1")}
+    ties = {cell: pins["Y"] for cell, pins in instances.values() if cell in ("TIEHI", "TIELO")}
+    assert set(ties) == {"TIEHI", "TIELO"}, netlist
+    flop, = [pins for cell, pins in instances.values() if cell == "DFFR_X1"]
+    assert flop["RESET_B"] == ties["TIEHI"] and flop["CLK"] == "clk" and flop["D"] == "d"
+    assert not re.search(r"1'b[01]", netlist)

@@ -59,3 +59,48 @@ def test_extracted_bodies(tmp_path, built_gds):
     assert run.returncode == 0, run.stdout + run.stderr
     devices = re.findall(r"^X\S* (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos)", (out / "INV_X1.spice").read_text(), re.M)
     assert sorted((model, body) for *_, body, model in devices) == [("sg13_lv_nmos", "VPW"), ("sg13_lv_pmos", "VNW")]
+
+
+# bias pins of the tapless cells
+
+def well_case(tmp_path, tmpl, vpw_at=(0.48, 1.0), vnw_at=(0.48, 3.36)):
+    folder = cell_folder(tmp_path, "CASE", ".SUBCKT CASE VDD VSS VNW VPW\n.ENDS\n", "module CASE ();\nendmodule\n")
+    cell = draw.Cell("CASE", tmpl)
+    cell.width = 0.96
+    draw.row_frame(cell)
+    if vpw_at and vnw_at:
+        draw.well_labels(cell, vpw_at=vpw_at, vnw_at=vnw_at)
+    cell.write(tmp_path / "CASE.gds")
+    return folder
+
+
+def pin_block(text, pin):
+    return re.search(rf"(?ms)^  PIN {pin}\n(.*?)^  END {pin}\n", text)[1]
+
+
+def test_bias_pins_without_metal_lie_on_their_wells(tmp_path, tmpl):
+    text = lef.macro(well_case(tmp_path, tmpl), tmp_path / "CASE.gds", tmpl)
+    assert pin_block(text, "VNW").split("PORT\n")[1].split() == [
+        "LAYER", "NWell", ";", "RECT", "0.000", "0.000", "0.960", "0.310", ";",
+        "RECT", "0.000", "1.660", "0.960", "3.360", ";", "END"]
+    assert pin_block(text, "VPW").split("PORT\n")[1].split() == [
+        "LAYER", "PWell", ";", "RECT", "0.000", "0.310", "0.960", "1.660", ";", "END"]
+
+
+@pytest.mark.parametrize("vpw_at, vnw_at", [(None, None), ((0.48, 2.5), (0.48, 3.36)), ((0.48, 1.0), (0.48, 1.0))],
+                         ids=["no labels", "VPW label on the NWell", "VNW label on the p-well"])
+def test_bias_pin_without_metal_or_well_label_fails(tmp_path, tmpl, vpw_at, vnw_at):
+    folder = well_case(tmp_path, tmpl, vpw_at, vnw_at)
+    with pytest.raises(LefError, match="bias port (VNW|VPW) has neither metal nor a label on its well"):
+        lef.macro(folder, tmp_path / "CASE.gds", tmpl)
+
+
+def test_every_bias_pin_of_the_committed_lef_has_a_shape():
+    text = (ROOT / "lef" / "chirb.lef").read_text()
+    macros = re.findall(r"(?ms)^MACRO (\S+)\n(.*?)^END \1\n", text)
+    assert len(macros) > 10
+    for name, body in macros:
+        for pin in ("VNW", "VPW"):
+            found = re.search(rf"(?ms)^  PIN {pin}\n(.*?)^  END {pin}\n", body)
+            if found:
+                assert "    PORT\n" in found[1] and ("RECT" in found[1] or "POLYGON" in found[1]), (name, pin)

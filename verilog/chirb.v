@@ -11,6 +11,24 @@ module INV_X1 (A, Y);
   endspecify
 endmodule
 
+module INV_X2 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.1823, 0.1942);
+  endspecify
+endmodule
+
+module INV_X4 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.1823, 0.1941);
+  endspecify
+endmodule
+
 module NAND2_X1 (A1, A2, Y);
   input A1, A2;
   output Y;
@@ -21,6 +39,15 @@ module NAND2_X1 (A1, A2, Y);
   endspecify
 endmodule
 
+module BUF_X2 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+  specify
+    (A => Y) = (0.2026, 0.1985);
+  endspecify
+endmodule
+
 module CLKBUF_X4 (A, Y);
   input A;
   output Y;
@@ -28,6 +55,16 @@ module CLKBUF_X4 (A, Y);
   specify
     (A => Y) = (0.2357, 0.2347);
   endspecify
+endmodule
+
+module TIEHI (Y);
+  output Y;
+  assign Y = 1'b1;
+endmodule
+
+module TIELO (Y);
+  output Y;
+  assign Y = 1'b0;
 endmodule
 
 module DFFR_X1 (D, CLK, RESET_B, Q, QN);
@@ -42,13 +79,13 @@ module DFFR_X1 (D, CLK, RESET_B, Q, QN);
   assign Q = state;
   assign QN = ~state;
   specify
-    (CLK => Q) = (0.3758, 0.3875);
-    (RESET_B => Q) = (0.4171);
-    (CLK => QN) = (0.4233, 0.4401);
-    (RESET_B => QN) = (0.4494);
-    $recrem(posedge RESET_B, posedge CLK, -0.0747, 0.2112);
-    $setuphold(posedge CLK, negedge D, 0.0873, -0.0255);
-    $setuphold(posedge CLK, posedge D, -0.0085, 0.1678);
+    (CLK => Q) = (0.2751, 0.2874);
+    (RESET_B => Q) = (0.4766);
+    (CLK => QN) = (0.3045, 0.3162);
+    (RESET_B => QN) = (0.4901);
+    $recrem(posedge RESET_B, posedge CLK, 0.1593, 0.0295);
+    $setuphold(posedge CLK, negedge D, 0.1378, -0.0750);
+    $setuphold(posedge CLK, posedge D, 0.1568, -0.1283);
   endspecify
 endmodule
 

@@ -16,6 +16,8 @@ CLOCK_PORT = "clk"
 # the clock tree holds only these cells, each with its input and output pin
 BUFFERS = {"CLKBUF_X4": ("A", "Y")}
 REGISTERS = {"DFFR_X1": "CLK"}
+# cells that clock-tree synthesis hangs on a clock net to balance its load, whose output drives nothing
+LOADS = {"INV_X1": ("A", "Y"), "INV_X2": ("A", "Y"), "INV_X4": ("A", "Y"), "BUF_X2": ("A", "Y")}
 SUPPLY_NETS = {"VDD": "vdd", "VSS": "0", "VNW": "vnw", "VPW": "vpw"}
 # the Liberty's slew thresholds, 20 % to 80 % of the supply, with a derate of 1
 SLEW_SHARE = 0.6
@@ -59,6 +61,11 @@ def _unit(line, path, number, base):
     return float(parts[1]) * UNITS[found[1]]
 
 
+def unescaped(name):
+    """A SPEF name as OpenSTA and the netlist write it: count\\[6\\] is count[6]."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
 def read_spef(path):
     """Every net of a SPEF file by name, with its pins (name to direction and cell), and its
     capacitors (node, farad) and resistors (node, node, ohm). A coupling capacitor is grounded on
@@ -76,7 +83,7 @@ def read_spef(path):
             if head not in names:
                 raise BenchError(f"{path}:{number}: {head} is not in the name map")
             head = names[head]
-        return head + colon + pin
+        return unescaped(head) + colon + pin
 
     for number, line in enumerate(lines, 1):
         line = line.split("//")[0].strip()
@@ -148,8 +155,8 @@ def read_spef(path):
 
 
 def clock_tree(nets, port=CLOCK_PORT):
-    """The nets from the clock port to every register clock pin, the buffers between them, and each
-    register's clock pin node, all from the SPEF's connections."""
+    """The nets from the clock port to every register clock pin, the buffers between them, each register's
+    clock pin node and each dummy load's input node, all from the SPEF's connections."""
     drives = {}
     for net in nets.values():
         for pin, (direction, cell) in net.pins.items():
@@ -157,7 +164,7 @@ def clock_tree(nets, port=CLOCK_PORT):
                 drives.setdefault(pin.partition(":")[0], []).append(net.name)
     if port not in nets:
         raise BenchError(f"the SPEF has no net {port}")
-    tree, buffers, registers, queue = [], {}, {}, [port]
+    tree, buffers, registers, loads, queue = [], {}, {}, {}, [port]
     while queue:
         name = queue.pop(0)
         if name not in nets:
@@ -175,9 +182,13 @@ def clock_tree(nets, port=CLOCK_PORT):
                     raise BenchError(f"the clock buffer {instance} drives {len(outputs)} nets in the SPEF")
                 buffers[instance] = (cell, pin, f"{instance}:{BUFFERS[cell][1]}")
                 queue.append(outputs[0])
+            elif cell in LOADS and pin_name == LOADS[cell][0]:
+                if drives.get(instance):
+                    raise BenchError(f"the clock load {instance} drives {drives[instance][0]}, which the bench cannot model")
+                loads[instance] = (cell, pin)
             else:
                 raise BenchError(f"the clock net {name} reaches {pin} of {cell}, which the bench cannot model")
-    return tree, buffers, registers
+    return tree, buffers, registers, loads
 
 
 def node(name):
@@ -211,9 +222,9 @@ def instance(name, cell, ports, nets):
     return f"x{name} " + " ".join(nets[port] for port in ports) + f" {cell}\n"
 
 
-def cells(buffers, registers, ports):
-    """Every buffer and register of the tree, on its own extracted netlist. Each register's reset is
-    held low until RESET_NS, its D is low and its outputs are left open."""
+def cells(buffers, registers, ports, loads=None):
+    """Every buffer, register and dummy load of the tree, on its own extracted netlist. Each register's reset
+    is held low until RESET_NS, its D is low and its outputs are left open, as are the loads' outputs."""
     lines = []
     for name, (cell, into, out) in buffers.items():
         if cell not in ports:
@@ -225,12 +236,17 @@ def cells(buffers, registers, ports):
             raise BenchError(f"the extracted netlists hold no {cell}")
         ends = {REGISTERS[cell]: node(pin), "D": "0", "RESET_B": "reset", "Q": f"q_{node(name)}", "QN": f"qn_{node(name)}"}
         lines.append(instance(node(name), cell, ports[cell], SUPPLY_NETS | ends))
+    for name, (cell, pin) in (loads or {}).items():
+        if cell not in ports:
+            raise BenchError(f"the extracted netlists hold no {cell}")
+        ends = {LOADS[cell][0]: node(pin), LOADS[cell][1]: f"out_{node(name)}"}
+        lines.append(instance(node(name), cell, ports[cell], SUPPLY_NETS | ends))
     return lines
 
 
 def deck(title, header, netlist, nets, targets, slew_ns, vdd, vpw, vnw, ports):
     """One deck of the whole clock tree; arrival_K is the 50 % delay from the clock port to targets[K]."""
-    tree, buffers, registers = clock_tree(nets)
+    tree, buffers, registers, loads = clock_tree(nets)
     for register in targets:
         if register not in registers:
             raise BenchError(f"the register {register} has no clock pin on the clock tree of the SPEF")
@@ -242,7 +258,7 @@ def deck(title, header, netlist, nets, targets, slew_ns, vdd, vpw, vnw, ports):
              f"vreset reset 0 pwl(0 0 {RESET_NS:g}n 0 {RESET_NS + 0.01:g}n {vdd:g})\n",
              f"vclk {node(CLOCK_PORT)} 0 pwl(0 0 {EDGE_NS:g}n 0 {EDGE_NS + ramp:g}n {vdd:g})\n"]
     lines += wires(nets, tree)
-    lines += cells(buffers, registers, ports)
+    lines += cells(buffers, registers, ports, loads)
     lines += [OPTIONS, ".control\nset num_threads=1\n", f"tran {STEP_NS:g}n {stop:g}n 0 {STEP_NS:g}n\n"]
     names = []
     for k, register in enumerate(targets):

@@ -1,6 +1,3 @@
-# Chirb's platform for OpenROAD-flow-scripts. The kit's technology LEF, RC settings, extraction
-# rules and KLayout technology are read where they lie in the flow's ihp-sg13g2 platform.
-
 CHIRB_ROOT := $(abspath $(PLATFORM_DIR)/../..)
 KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 
@@ -8,31 +5,31 @@ export PROCESS = ihp-sg13g2
 export CHIRB_PYTHON ?= $(CHIRB_ROOT)/.venv/bin/python
 
 # technology and cells
-export TECH_LEF = $(KIT_PLATFORM)/lef/sg13g2_tech.lef
+# The kit's technology LEF gains NWell and PWell, on which the bias pins of the tapless cells lie, so the
+# flow's first step writes it into the work folder.
+export TECH_LEF = $(abspath $(WORK_HOME))/chirb_tech.lef
 # the site's LEF is read before the cells that name it
 export SC_LEF = $(CHIRB_ROOT)/lef/chirb_site.lef
 export ADDITIONAL_LEFS = $(CHIRB_ROOT)/lef/chirb.lef
 export LIB_FILES = $(CHIRB_ROOT)/lib/chirb_typ_1p20V_25C_nominal.lib
 # the GDS of the cells in the LEF alone, so that a test structure built beside them is not merged in
 export GDS_FILES = $(foreach cell,$(shell sed -n 's/^MACRO //p' $(CHIRB_ROOT)/lef/chirb.lef),$(CHIRB_ROOT)/build/gds/$(cell).gds)
-export DONT_USE_CELLS = BIASTAP ISOCAP
-
+export DONT_USE_CELLS = BIASTAP ISOCAP FILL1 FILL2
 export FILL_CELLS = FILL1 FILL2
 
-# no tie cells in the library; synthesis leaves no constant
-export SKIP_REPAIR_TIE_FANOUT = 1
+$(TECH_LEF): $(KIT_PLATFORM)/lef/sg13g2_tech.lef $(PLATFORM_DIR)/tech_lef.py
+	$(CHIRB_PYTHON) $(PLATFORM_DIR)/tech_lef.py $< $@
 
-# OpenROAD's resizer finds no buffer in Chirb's Liberty and stops: it took CLKBUF_X4 only
-# when the cell was renamed without CLK. Every resizer step is therefore left out, the
-# floorplan's by REMOVE_ABC_BUFFERS and the placement's and clock tree's by no_resizer.tcl,
-# and a block writes its clock tree of CLKBUF_X4 into its netlist.
-export DONT_BUFFER_PORTS = 1
-export REMOVE_ABC_BUFFERS = 1
-export GPL_TIMING_DRIVEN = 0
-export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_resizer.tcl
-export PRE_CTS_TCL = $(PLATFORM_DIR)/no_resizer.tcl
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
+# synthesis
+export TIEHI_CELL_AND_PORT = TIEHI Y
+export TIELO_CELL_AND_PORT = TIELO Y
+export MIN_BUF_CELL_AND_PORTS = BUF_X2 A Y
+export ABC_DRIVER_CELL = BUF_X2
+export ABC_LOAD_IN_FF = 6.0
+
+# clock tree
+export CTS_BUF_LIST = CLKBUF_X4
+
 # no antenna diode in the library
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1

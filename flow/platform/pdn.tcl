@@ -11,7 +11,6 @@ set values [chirb_template]
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set core_left [[$block getCoreArea] xMin]
-set pitch [expr { round([dict get $values metal2_pitch] * $dbu) }]
 set biastap [[chirb_master BIASTAP] getWidth]
 set columns [chirb_columns]
 if { [llength $columns] == 0 } {
@@ -24,18 +23,28 @@ define_pdn_grid -name core -voltage_domains CORE -pins {Metal3 Metal4}
 # followpins of the rails' width
 add_pdn_stripe -grid core -layer Metal1 -width [dict get $values metal1_width] -followpins
 
-# Metal4 straps, a VDD and a VSS one in each gap between BIASTAP columns, so that their via
-# stacks keep clear of the columns' Metal2 straps. pdngen counts an offset from the core's left
-# edge to the stripe's centre.
-set strap_width 0.8
-foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
-  set start [expr { $left + $biastap }]
-  set gap [expr { $right - $start }]
-  foreach net {VDD VSS} share {1 2} {
-    set centre [expr { $start + $gap * $share / 3 }]
-    set centre [expr { $centre - ($centre - $core_left) % $pitch + $pitch / 2 }]
+# Metal4 straps of VDD and VSS over the ISOCAPs at both row ends. Their via stacks to the followpins
+# block Via1 on Metal1 tracks 1 and 7 for about 0.7 um to each side, and an ISOCAP has no pin there.
+# pdngen counts an offset from the core's left edge to the stripe's centre.
+set strap_width 0.4
+set strap_space 0.24
+set isocap [[chirb_master ISOCAP] getWidth]
+set ends {}
+foreach instance [$block getInsts] {
+  if { [[$instance getMaster] getName] == "ISOCAP" } {
+    lappend ends [[$instance getBBox] xMin]
+  }
+}
+if { [llength $ends] == 0 } {
+  error "chirb: no ISOCAP to carry the VDD and VSS straps"
+}
+set ends [lsort -integer -unique $ends]
+set half_pair [expr { round(($strap_width + $strap_space) * $dbu / 2) }]
+foreach end [list [lindex $ends 0] [lindex $ends end]] {
+  foreach net {VDD VSS} side {-1 1} {
+    set centre [expr { $end + $isocap / 2 + $side * $half_pair }]
     add_pdn_stripe -grid core -layer Metal4 -width $strap_width -nets $net \
-      -offset [chirb_um [expr { $centre - $core_left }]] -pitch [chirb_um [expr { 2 * $gap }]] -number_of_straps 1
+      -offset [chirb_um [expr { $centre - $core_left }]] -pitch [chirb_um [expr { 2 * $isocap }]] -number_of_straps 1
   }
 }
 add_pdn_connect -grid core -layers {Metal1 Metal4}

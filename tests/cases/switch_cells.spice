@@ -34,3 +34,15 @@ rslow n4 y 10k
 sdown y down vdd a chirb_switch
 rdown down vss 5k
 .ends
+
+* a tie cell: Y held at VDD through 1 k, and 1 Meg from VDD to VSS, 1.44 uW at 1.2 V
+.subckt TIEUP Y VDD VSS VNW VPW
+rup vdd y 1k
+rleak vdd vss 1meg
+.ends
+
+* the same held at VSS
+.subckt TIEDOWN Y VDD VSS VNW VPW
+rdown y vss 1k
+rleak vdd vss 1meg
+.ends

@@ -1,5 +1,5 @@
 set root $::env(CHIRB_ROOT)
-read_lef $::env(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+read_lef $::env(TAPS_TECH_LEF)
 read_lef $root/lef/chirb_site.lef
 read_lef $root/lef/chirb.lef
 read_verilog $root/tests/cases/taps_block.v

@@ -27,16 +27,11 @@ lappend lines "cells: [llength [$block getInsts]] ([join [lmap {name count} [lso
 lappend lines [format "utilisation: %.1f %% of the core without fill, %.1f %% of it by logic and clock cells" \
   [expr { 100 * $area / $core_area }] [expr { 100 * $logic_area / $core_area }]]
 
-# detailed-route iterations, their violations and the routed wire length
-set file [open $::env(ROUTE_LOG)]
-set text [read $file]
-close $file
-set iterations [regexp -all -inline {Start \d+(?:st|nd|rd|th) optimization iteration} $text]
-set violations [regexp -all -inline {Number of violations = (\d+)} $text]
-set lengths [regexp -all -inline {Total wire length = (\d+) um} $text]
-lappend lines "detailed-route iterations: [llength $iterations], violations after each:\
-  [join [lmap {match count} $violations { set count }] {, }]"
-lappend lines "signal wire length: [lindex $lengths end] um"
+# detailed-route iterations, their violations and the routed wire length, from the flow's metrics
+if { [catch { exec $::env(CHIRB_PYTHON) $::env(ROOT)/flow/route.py $::env(ROUTE_METRICS) } route] } {
+  error "chirb: $route"
+}
+lappend lines {*}[split $route "\n"]
 
 set out [open $::env(BLOCK_WORK)/summary.txt w]
 foreach line $lines {

@@ -3,16 +3,17 @@ set report $work/clock.txt
 
 read_liberty $::env(CHIRB_LIBERTY)
 read_verilog $work/6_final.v
-link_design chirb_block
+link_design $::env(DESIGN_NAME)
 read_sdc $work/6_final.sdc
 read_spef $work/block.spef
 set_propagated_clock [all_clocks]
 
-# latency at each register's clock pin, with the CLKBUF_X4 that drives it
+# latency at each register's clock pin, with the cell that drives it
 set rows {}
 foreach pin [all_registers -clock_pins] {
   set register [get_cells -of_objects $pin]
-  set q [get_full_name [get_nets -of_objects [get_pins [get_full_name $register]/Q]]]
+  set net [get_nets -of_objects [get_pins [get_full_name $register]/Q]]
+  set q [expr { [llength $net] ? [get_full_name $net] : "-" }]
   set driver [get_pins -of_objects [get_nets -of_objects $pin] -filter "direction == output"]
   lappend rows [list [get_full_name $register] $q [get_full_name [get_cells -of_objects $driver]] \
     [get_property $pin arrival_max_rise]]
@@ -29,7 +30,7 @@ foreach row $rows {
   puts $file [format "| %-10s | %-10s | %-12s | %7.4f |" $register $q $buffer $rise]
 }
 
-# skew across the fan-out, over all registers and within each CLKBUF_X4's branch
+# skew across the fan-out, over all registers and within each driver's branch
 set rises [lmap row $rows { lindex $row 3 }]
 set earliest [tcl::mathfunc::min {*}$rises]
 set latest [tcl::mathfunc::max {*}$rises]

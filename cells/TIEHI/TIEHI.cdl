@@ -1,0 +1,6 @@
+* TIEHI: Y = 1 through MP0 from VDD. MN0, gated by Y, holds MP0's gate n1 at VSS, so no gate is tied to a rail. NMOS body on VPW, PMOS body on VNW
+.SUBCKT TIEHI Y VDD VSS VNW VPW
+*.PININFO Y:O VDD:B VSS:B VNW:B VPW:B
+MN0 n1 Y VSS VPW sg13_lv_nmos m=1 w=570.00n l=130.00n ng=1
+MP0 Y n1 VDD VNW sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

@@ -1,0 +1,5 @@
+`timescale 1ns/1ps
+module TIEHI (Y);
+  output Y;
+  assign Y = 1'b1;
+endmodule

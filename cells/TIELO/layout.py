@@ -1,0 +1,13 @@
+"""TIELO: flexcell's zero_x1 cell, with Y on its "zero" node, finished on the Chirb template."""
+
+import sys
+
+from chirb import families, template
+
+
+def build(path, t=None):
+    families.tie("TIELO", "zero", t or template.load()).write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1])

@@ -1,7 +1,0 @@
-module \$_NAND_ (input A, input B, output Y);
-  NAND2_X1 _TECHMAP_REPLACE_ (.A1(A), .A2(B), .Y(Y));
-endmodule
-
-module \$_NOT_ (input A, output Y);
-  INV_X1 _TECHMAP_REPLACE_ (.A(A), .Y(Y));
-endmodule

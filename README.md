@@ -118,7 +118,7 @@ NAND2_X1's stack node n1 carries a contact and a Metal1 plate that runs under th
 | nBuLay, the VSS-edge strip, the well overhangs and the well labels (chirb/draw.py) | flexcell has no isolated p-well and no second well bias. |
 | BIASTAP and ISOCAP (cells/BIASTAP, cells/ISOCAP) | flexcell's tie cells tie the wells to the rails; neither package has a cell with Metal2 bias straps or an NWell column that closes a ring over nBuLay. |
 | signal wiring on Metal1 (each cell's layout.py) | flexcell's wiring assumes its own taps and sources and does not fit the redrawn columns. |
-| DFFR_X1's columns and wiring (cells/DFFR_X1/layout.py) | flexcell 0.4.7 stops with "Not enough height for fitting one row" for its dff and dffnr cells at 3.36 um. The flip-flop's columns are listed in its script and placed by the same finishing module, which also cuts a gate column whose NMOS and PMOS halves carry the two clocks of a transmission gate. |
+| DFFR_X1's columns and wiring (cells/DFFR_X1/layout.py) | flexcell 0.4.7 stops with "Not enough height for fitting one row" for its dff and dffnr cells at 3.36 um. The flip-flop's columns are listed in its script and placed by the same finishing module, which also cuts a gate column whose NMOS and PMOS halves carry the two clocks of a transmission gate, and places a gate that has a device in one band only (HALF in the other band's list). |
 | the LEF abstracts (chirb/lef.py) | they must describe the finished GDS, which flexcell never sees. |
 
 ## Build and sign-off times

@@ -6,7 +6,7 @@ Three sweeps are run at each corner in steps of 0.05 V. The trim path moves both
 
 Two limits are marked. The specification's 1.6 V between any two terminals is taken here as the largest static voltage between any two of VSS, VDD, VPW and VNW. The specification's limit of 0.3 V on static forward bias is taken as VPW above VSS or VDD above VNW. A point past either limit names it in the last column. Both limits are judged here on the static levels only. Output overshoot and stack nodes add to both in transients, which the bias_stress bench measures.
 
-This run started at 2026-12-20 04:49 UTC from commit cf43b51, took 294 s with at most 2 ngspice runs at once on cores 2,3, and was written by make sweep.
+This run started at 2026-12-20 07:52 UTC from commit 78cef92 with uncommitted changes, took 593 s with at most 2 ngspice runs at once on cores 6,7, and was written by make sweep.
 
 ## Summary
 
@@ -213,11 +213,16 @@ VDD 1.32 V, -40 C, models mos_ff.
 
 ## Transient forward bias
 
-The bias_stress bench (chirb/stress.py) switches every logic cell under the kit's slow, typical and fast models at 1.08, 1.20 and 1.32 V at every published bias point, as the sign-off runs it. The table gives the largest forward bias that any drain or source junction of the cell, its drivers or its loads reaches in transients (VPW above an NMOS node, a PMOS node above VNW), beside the static limit of 0.3 V. At speed-up the static forward bias is already 0.3 V, so the transient adds what an output overshoot or a floating node brings.
+The bias_stress bench (chirb/benches/bias_stress.py) switches every logic cell under the kit's slow, typical and fast models at 1.08, 1.20 and 1.32 V at every published bias point, as the sign-off runs it. The table gives the largest forward bias that any drain or source junction of the cell, its drivers or its loads reaches in transients (VPW above an NMOS node, a PMOS node above VNW), beside the static limit of 0.3 V. At speed-up the static forward bias is already 0.3 V, so the transient adds what an output overshoot or a floating node brings.
 
 | cell | largest transient forward bias (V) | over the static limit by (V) | where |
 |---|---|---|---|
 | INV_X1 | 0.404 | 0.104 | node load_inv_x1_y (X1 drain) above vnw, X1 of INV_X1 in xload_inv_x1_y, load on INV_X1/Y, mos_ff at -40 C, VDD 1.20 V, speedup and high end of the trim path (VPW +0.30 V, VNW 0.90 V) |
+| INV_X2 | 0.416 | 0.116 | node load_inv_x2_y (X1 drain) above vnw, X1 of INV_X1 in xload_inv_x2_y, load on INV_X2/Y, mos_ff at -40 C, VDD 1.20 V, speedup and high end of the trim path (VPW +0.30 V, VNW 0.90 V) |
+| INV_X4 | 0.420 | 0.120 | node load_inv_x4_y (X1 drain) above vnw, X1 of INV_X1 in xload_inv_x4_y, load on INV_X4/Y, mos_tt at 25 C, VDD 1.32 V, speedup and high end of the trim path (VPW +0.30 V, VNW 1.02 V) |
 | NAND2_X1 | 0.501 | 0.201 | node xnand2_x1.n1 (X2 drain) below vpw, X2 of NAND2_X1 in xnand2_x1, the cell under test, mos_ff at -40 C, VDD 1.32 V, speedup and high end of the trim path (VPW +0.30 V, VNW 1.02 V) |
+| BUF_X2 | 0.409 | 0.109 | node load_buf_x2_y (X1 drain) above vnw, X1 of INV_X1 in xload_buf_x2_y, load on BUF_X2/Y, mos_ff at -40 C, VDD 1.20 V, speedup and high end of the trim path (VPW +0.30 V, VNW 0.90 V) |
 | CLKBUF_X4 | 0.431 | 0.131 | node load_clkbuf_x4_y (X1 drain) above vnw, X1 of INV_X1 in xload_clkbuf_x4_y, load on CLKBUF_X4/Y, mos_ff at -40 C, VDD 1.32 V, speedup and high end of the trim path (VPW +0.30 V, VNW 1.02 V) |
-| DFFR_X1 | 0.702 | 0.402 | node xdffr_x1.sn10 (X21 drain) below vpw, X21 of DFFR_X1 in xdffr_x1, the cell under test, mos_ff at -40 C, VDD 1.32 V, speedup and high end of the trim path (VPW +0.30 V, VNW 1.02 V) |
+| TIEHI | 0.300 | 0.000 | node vss (X0 source) below vpw, X0 of TIEHI in xtiehi, the cell under test, mos_ss at 125 C, VDD 1.08 V, speedup and high end of the trim path (VPW +0.30 V, VNW 0.78 V) |
+| TIELO | 0.300 | 0.000 | node vss (X0 source) below vpw, X0 of TIELO in xtielo, the cell under test, mos_ss at 125 C, VDD 1.08 V, speedup and high end of the trim path (VPW +0.30 V, VNW 0.78 V) |
+| DFFR_X1 | 0.399 | 0.099 | node load_dffr_x1_qn (X1 drain) above vnw, X1 of INV_X1 in xload_dffr_x1_qn, load on DFFR_X1/QN, mos_tt at 25 C, VDD 1.32 V, speedup and high end of the trim path (VPW +0.30 V, VNW 1.02 V) |

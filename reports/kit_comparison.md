@@ -4,6 +4,8 @@ Each Chirb cell is set against the nearest cell of the kit's sg13g2_stdcell. Bot
 
 Areas come from each library's LEF, so the kit's 3.78 um row is set against Chirb's 3.36 um row. Internal energy is the energy drawn from the supplies over the output's rise and fall, less the standing current and the load's C V squared, as in the Liberty power tables. The flip-flop's row gives CLK to Q with D set up long before the clock, and its energy is that of the two capturing clock edges. Its input capacitance row is D's, so its FO4 load differs from the kit cell's by the ratio of the two D pins, and the 10 fF rows set the two flip-flops against each other at the same load.
 
+Both flip-flops' setup and hold rows are found at the typical nominal point alone, with D and CLK both 0.08 ns ramps and 1 fF on Q, by the searches that write the Liberty constraint tables. Each is the setup or hold at which CLK to Q is pushed out by 10 % over its value with D set up long before.
+
 ## INV_X1
 
 | INV_X1 A (kit sg13g2_inv_1 A) | nominal | speed-up | slow-down | sg13g2_inv_1 |
@@ -22,6 +24,44 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 | internal energy, rise plus fall, FO4 (fJ) | 3.03 | 3.16 | 3.02 | 3.41 |
 | internal energy, rise plus fall, 10 fF (fJ) | 3.01 | 3.14 | 3.00 | 3.36 |
 | leakage, mean over states (pW) | 43.0 | 184.8 | 36.0 | 45.8 |
+
+## INV_X2
+
+| INV_X2 A (kit sg13g2_inv_2 A) | nominal | speed-up | slow-down | sg13g2_inv_2 |
+|---|---|---|---|---|
+| area (um2) | 6.45 | 6.45 | 6.45 | 7.26 |
+| input capacitance (fF) | 5.37 | 5.42 | 5.36 | 5.98 |
+| FO4 load (fF) | 21.48 | 21.67 | 21.45 | 23.90 |
+| delay, output rise, FO4 (ps) | 71.1 | 65.5 | 72.0 | 75.4 |
+| delay, output fall, FO4 (ps) | 75.2 | 69.8 | 76.1 | 69.3 |
+| slew, output rise, FO4 (ps) | 52.6 | 50.1 | 53.1 | 57.4 |
+| slew, output fall, FO4 (ps) | 50.4 | 47.6 | 50.9 | 44.5 |
+| delay, output rise, 10 fF (ps) | 52.8 | 47.2 | 53.7 | 54.0 |
+| delay, output fall, 10 fF (ps) | 57.0 | 52.0 | 57.8 | 50.9 |
+| slew, output rise, 10 fF (ps) | 36.0 | 35.5 | 36.1 | 36.5 |
+| slew, output fall, 10 fF (ps) | 33.4 | 33.0 | 33.5 | 30.4 |
+| internal energy, rise plus fall, FO4 (fJ) | 4.89 | 5.09 | 4.88 | 5.73 |
+| internal energy, rise plus fall, 10 fF (fJ) | 4.59 | 4.92 | 4.56 | 5.37 |
+| leakage, mean over states (pW) | 86.0 | 369.5 | 72.1 | 91.5 |
+
+## INV_X4
+
+| INV_X4 A (kit sg13g2_inv_4 A) | nominal | speed-up | slow-down | sg13g2_inv_4 |
+|---|---|---|---|---|
+| area (um2) | 9.68 | 9.68 | 9.68 | 10.89 |
+| input capacitance (fF) | 10.51 | 10.61 | 10.50 | 12.22 |
+| FO4 load (fF) | 42.05 | 42.44 | 41.99 | 48.87 |
+| delay, output rise, FO4 (ps) | 70.4 | 64.9 | 71.3 | 76.4 |
+| delay, output fall, FO4 (ps) | 74.5 | 69.2 | 75.3 | 70.1 |
+| slew, output rise, FO4 (ps) | 51.9 | 49.5 | 52.3 | 58.3 |
+| slew, output fall, FO4 (ps) | 49.6 | 46.9 | 50.1 | 45.1 |
+| delay, output rise, 10 fF (ps) | 41.4 | 36.2 | 42.2 | 43.4 |
+| delay, output fall, 10 fF (ps) | 46.0 | 41.4 | 46.7 | 41.6 |
+| slew, output rise, 10 fF (ps) | 29.1 | 28.4 | 29.2 | 29.7 |
+| slew, output fall, 10 fF (ps) | 27.1 | 26.5 | 27.2 | 25.0 |
+| internal energy, rise plus fall, FO4 (fJ) | 9.71 | 10.11 | 9.68 | 11.71 |
+| internal energy, rise plus fall, 10 fF (fJ) | 8.84 | 9.75 | 8.76 | 10.60 |
+| leakage, mean over states (pW) | 172.1 | 739.0 | 144.1 | 183.0 |
 
 ## NAND2_X1
 
@@ -59,6 +99,25 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 | internal energy, rise plus fall, 10 fF (fJ) | 4.45 | 4.57 | 4.45 | 5.78 |
 | leakage, mean over states (pW) | 52.6 | 197.0 | 45.5 | 55.5 |
 
+## BUF_X2
+
+| BUF_X2 A (kit sg13g2_buf_2 A) | nominal | speed-up | slow-down | sg13g2_buf_2 |
+|---|---|---|---|---|
+| area (um2) | 9.68 | 9.68 | 9.68 | 9.07 |
+| input capacitance (fF) | 2.81 | 2.83 | 2.80 | 3.04 |
+| FO4 load (fF) | 11.22 | 11.32 | 11.21 | 12.14 |
+| delay, output rise, FO4 (ps) | 92.0 | 83.8 | 93.3 | 97.4 |
+| delay, output fall, FO4 (ps) | 92.9 | 83.9 | 94.3 | 100.9 |
+| slew, output rise, FO4 (ps) | 31.9 | 29.1 | 32.4 | 35.1 |
+| slew, output fall, FO4 (ps) | 33.0 | 30.1 | 33.5 | 31.9 |
+| delay, output rise, 10 fF (ps) | 90.1 | 82.0 | 91.4 | 94.1 |
+| delay, output fall, 10 fF (ps) | 90.9 | 82.0 | 92.3 | 97.9 |
+| slew, output rise, 10 fF (ps) | 29.7 | 26.9 | 30.1 | 31.1 |
+| slew, output fall, 10 fF (ps) | 30.8 | 28.0 | 31.2 | 28.9 |
+| internal energy, rise plus fall, FO4 (fJ) | 15.61 | 15.95 | 15.57 | 19.12 |
+| internal energy, rise plus fall, 10 fF (fJ) | 15.55 | 15.89 | 15.52 | 19.00 |
+| leakage, mean over states (pW) | 146.6 | 571.9 | 125.6 | 156.7 |
+
 ## CLKBUF_X4
 
 | CLKBUF_X4 A (kit sg13g2_buf_4 A) | nominal | speed-up | slow-down | sg13g2_buf_4 |
@@ -78,26 +137,44 @@ Areas come from each library's LEF, so the kit's 3.78 um row is set against Chir
 | internal energy, rise plus fall, 10 fF (fJ) | 27.14 | 27.77 | 27.08 | 31.55 |
 | leakage, mean over states (pW) | 250.1 | 958.9 | 215.2 | 297.8 |
 
+## TIEHI
+
+| TIEHI (kit sg13g2_tiehi) | nominal | speed-up | slow-down | sg13g2_tiehi |
+|---|---|---|---|---|
+| area (um2) | 4.84 | 4.84 | 4.84 | 7.26 |
+| leakage, mean over states (pW) | 35.1 | 35.5 | 35.0 | 53.2 |
+
+## TIELO
+
+| TIELO (kit sg13g2_tielo) | nominal | speed-up | slow-down | sg13g2_tielo |
+|---|---|---|---|---|
+| area (um2) | 4.84 | 4.84 | 4.84 | 7.26 |
+| leakage, mean over states (pW) | 35.1 | 35.5 | 35.0 | 54.3 |
+
 ## DFFR_X1
 
 | DFFR_X1 CLK (kit sg13g2_dfrbp_1 CLK) | nominal | speed-up | slow-down | sg13g2_dfrbp_1 |
 |---|---|---|---|---|
-| area (um2) | 48.38 | 48.38 | 48.38 | 52.62 |
-| input capacitance (fF) | 7.74 | 7.91 | 7.72 | 2.06 |
-| CLK capacitance (fF) | 2.08 | 2.09 | 2.08 | 3.32 |
-| FO4 load (fF) | 30.96 | 31.66 | 30.87 | 8.22 |
-| delay, output rise, FO4 (ps) | 324.8 | 290.1 | 330.6 | 209.0 |
-| delay, output fall, FO4 (ps) | 339.7 | 304.3 | 345.7 | 204.2 |
-| slew, output rise, FO4 (ps) | 149.2 | 136.2 | 151.5 | 43.9 |
-| slew, output fall, FO4 (ps) | 154.4 | 141.0 | 156.7 | 35.0 |
-| delay, output rise, 10 fF (ps) | 254.3 | 225.2 | 259.1 | 214.1 |
-| delay, output fall, 10 fF (ps) | 261.1 | 231.6 | 266.0 | 208.4 |
-| slew, output rise, 10 fF (ps) | 69.7 | 62.4 | 70.9 | 50.6 |
-| slew, output fall, 10 fF (ps) | 78.6 | 70.3 | 80.1 | 39.9 |
-| internal energy, rise plus fall, FO4 (fJ) | 46.64 | 47.77 | 46.50 | 52.22 |
-| internal energy, rise plus fall, 10 fF (fJ) | 46.37 | 47.56 | 46.23 | 52.28 |
-| leakage, mean over states (pW) | 306.6 | 1155.3 | 265.5 | 470.2 |
+| area (um2) | 50.00 | 50.00 | 50.00 | 52.62 |
+| input capacitance (fF) | 1.98 | 2.00 | 1.98 | 2.06 |
+| CLK capacitance (fF) | 3.74 | 3.77 | 3.74 | 3.32 |
+| FO4 load (fF) | 7.92 | 7.98 | 7.91 | 8.22 |
+| delay, output rise, FO4 (ps) | 175.1 | 155.0 | 178.3 | 209.0 |
+| delay, output fall, FO4 (ps) | 183.1 | 163.0 | 186.4 | 204.2 |
+| slew, output rise, FO4 (ps) | 53.2 | 48.0 | 54.1 | 43.9 |
+| slew, output fall, FO4 (ps) | 58.6 | 52.9 | 59.5 | 35.0 |
+| delay, output rise, 10 fF (ps) | 182.5 | 161.5 | 186.0 | 214.1 |
+| delay, output fall, 10 fF (ps) | 191.6 | 170.4 | 195.1 | 208.4 |
+| slew, output rise, 10 fF (ps) | 60.7 | 54.6 | 61.7 | 50.6 |
+| slew, output fall, 10 fF (ps) | 66.0 | 59.4 | 67.2 | 39.9 |
+| internal energy, rise plus fall, FO4 (fJ) | 48.36 | 49.64 | 48.21 | 52.22 |
+| internal energy, rise plus fall, 10 fF (fJ) | 48.41 | 49.69 | 48.26 | 52.28 |
+| leakage, mean over states (pW) | 464.8 | 1846.8 | 398.1 | 470.2 |
+| setup, D rise (ps) | 119.1 |  |  | 161.6 |
+| setup, D fall (ps) | 123.5 |  |  | 148.4 |
+| hold, D rise (ps) | -84.5 |  |  | -44.9 |
+| hold, D fall (ps) | -53.7 |  |  | -37.6 |
 
 ## Run
 
-This report was written by `python -m chirb.compare` on commit 0c622c4 with uncommitted changes, in 23 s on 3 workers.
+This report was written by `python -m chirb.compare` on commit 78cef92 with uncommitted changes, in 103 s on 3 workers (cores 0, 1, 2, 3, 4, 5, 6 and 7).
