@@ -25,9 +25,10 @@ add_pdn_stripe -grid core -layer Metal1 -width [dict get $values metal1_width] -
 
 # Metal4 straps of VDD and VSS over the ISOCAPs at both row ends. Their via stacks to the followpins
 # block Via1 on Metal1 tracks 1 and 7 for about 0.7 um to each side, and an ISOCAP has no pin there.
-# pdngen counts an offset from the core's left edge to the stripe's centre.
-set strap_width 0.4
-set strap_space 0.24
+# pdngen counts an offset from the core's left edge to the stripe's centre. It moved a VSS strap 0.4 um
+# from the VDD strap into the middle of the core without a message, so the two keep 0.5 um.
+set strap_width 0.3
+set strap_space 0.5
 set isocap [[chirb_master ISOCAP] getWidth]
 set ends {}
 foreach instance [$block getInsts] {

@@ -1,4 +1,4 @@
-create_clock -name clk -period 3.0 [get_ports clk]
+create_clock -name clk -period 2.1 [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
 set inputs [delete_from_list [all_inputs] [get_ports clk]]

@@ -1,8 +1,41 @@
-# Chirb's platform and block
+# Chirb's platform and designs
 
-flow/platform is a platform of OpenROAD-flow-scripts for Chirb's cells. It places rows of ChirbSite, draws the tracks, BIASTAP columns, ISOCAPs and PDN that the cell template asks for, and reads the kit's technology LEF, RC settings, extraction rules and KLayout technology where they lie in the flow's own ihp-sg13g2 platform. flow/block is a small block placed and routed on it, whose final database and GDS the sign-off's routed check takes.
+flow/platform is a platform of OpenROAD-flow-scripts for Chirb's cells. It places rows of ChirbSite, draws the tracks, BIASTAP columns, ISOCAPs and PDN that the cell template asks for, and reads the kit's RC settings, extraction rules and KLayout technology where they lie in the flow's own ihp-sg13g2 platform. Any design folder laid out like flow/block is placed and routed on it by `make block DESIGN=FOLDER`. flow/block is the block whose final database and GDS the sign-off's routed check takes, and flow/designs holds the project's other designs.
+
+## Designs
+
+A design folder holds its Verilog, its SDC and a config.mk of OpenROAD-flow-scripts that names them, the design's top module (DESIGN_NAME), PLATFORM = ihp-sg13g2 and PLATFORM_DIR pointing at flow/platform, as flow/designs/alu8/config.mk does. `make block DESIGN=FOLDER` (or `bash flow/run.sh FOLDER`) checks that every cell the platform names is in the LEF and the typical nominal Liberty, runs the whole flow from synthesis to GDS on NUM_CORES cores (all the cores the run may use unless given), and writes the following into build/NAME, NAME being the folder's own name, or into the folder that BLOCK_WORK names. Every run starts afresh. The flow's only seed, OR_SEED, is fixed in each design's configuration.
+
+| file | content |
+|---|---|
+| 6_final.odb, 6_final.gds | the routed design, its GDS merged with the cells' GDS from build/gds |
+| 6_final.v, 6_final.sdc | netlist and constraints |
+| block.spef | parasitics of the routed wires, extracted by OpenRCX with the kit platform's rules |
+| summary.txt | the tap check, size, cells, utilisation, detailed-route iterations with the violations after each, and wire length |
+| clock.txt | OpenSTA's clock latency at every register, the skew over all registers and within each clock driver's branch, and the worst setup and hold slack, at typ_1p20V_25C_nominal with the extracted parasitics |
+
+The iterations and their violations are read from the flow's metrics of the detailed route (5_2_route.json), which hold every iteration, also those that the router logs as guides-tiles and stubborn-tiles iterations.
 
 ## Platform
+
+### Resizer
+
+OpenROAD's resizer takes BUF_X2 as its buffer, so the platform runs every step of OpenROAD-flow-scripts as the kit's platform does.
+
+| step | what runs |
+|---|---|
+| synthesis | Yosys maps onto the whole typical nominal Liberty (ABC with BUF_X2 as its driving cell), puts TIEHI and TIELO on every constant (TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT) and BUF_X2 on feed-throughs (MIN_BUF_CELL_AND_PORTS). A flip-flop without reset becomes DFFR_X1 with RESET_B on a TIEHI. |
+| floorplan | repair_tie_fanout gives each load its own tie cell, then repair_timing resizes and swaps on setup paths |
+| placement | port buffers, timing-driven global placement, repair_design with BUF_X2 |
+| clock tree | clock_tree_synthesis with CLKBUF_X4 (CTS_BUF_LIST), which may hang an inverter on a leaf net as a dummy load, then repair_timing for setup and hold |
+| global route | repair_design and repair_timing on the routed parasitics |
+| detailed route, fill, GDS | as on the kit's platform, with FILL1 and FILL2 |
+
+BIASTAP, ISOCAP, FILL1 and FILL2 are dont_use, in the Liberty and in DONT_USE_CELLS. The library has no antenna diode, so the antenna repairs are left out (SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT).
+
+### Technology LEF
+
+The flow's first step writes the kit's technology LEF with two masterslice layers, NWell and PWell, in front of GatPoly (tech_lef.py, into the work folder). The LEF puts the VNW and VPW pins of every cell without bias metal on these layers, over the cell's NWell and its isolated p-well, where the cell's well labels lie. OpenROAD thus finds a shape for every pin.
 
 ### Tracks
 
@@ -31,18 +64,14 @@ The same check runs again on the final layout, fill included.
 
 | net | shapes | pins |
 |---|---|---|
-| VDD, VSS | Metal1 followpins of the rails' width, and one Metal4 strap of each net in every gap between BIASTAP columns | the Metal4 straps |
+| VDD, VSS | Metal1 followpins of the rails' width, and a Metal4 strap of each net over the ISOCAPs at both row ends | the Metal4 straps |
 | VPW, VNW | a Metal2 stripe over each BIASTAP strap from the bottom to the top of the rows, joined by a ring of Metal3 and Metal2 outside the rows | the Metal3 sides of the ring |
 
-The Metal4 straps keep away from the columns, because their via stacks would otherwise short a column's Metal2 strap to VDD or VSS.
-
-### Resizer
-
-OpenROAD's resizer finds no buffer in Chirb's Liberty and stops (RSZ-0022), and clock_tree_synthesis stops with it. It took CLKBUF_X4 once the cell was renamed without CLK. The platform therefore leaves out every resizer step, and a block writes its clock tree of CLKBUF_X4 into its netlist.
+The via stacks of a Metal4 strap to the followpins block Via1 on Metal1 tracks 1 and 7 for about 0.7 um to each side of the strap. Straps in the rows left DFFR_X1's RESET_B, which lies on track 1 with one access point, unreachable where a strap crossed it, and the detailed router stopped on one Metal2 spacing violation. Over the ISOCAPs no pin lies under a stack, and the straps keep clear of the BIASTAP's Metal2 straps beside them. The rails are fed only at their ends, so the drop grows with the row's span. The flow's IR report gives it (0.19 % on VSS in the block).
 
 ## Block
 
-chirb_block holds an 8-bit counter and an 8-bit shift register of DFFR_X1, cleared by rst_n. The counter's carry enters the shift register.
+chirb_block holds an 8-bit counter and an 8-bit shift register of DFFR_X1, cleared by rst_n, four plain flip-flops, a constant and two spare inverters. The counter's carry enters the shift register.
 
 | port | direction | function |
 |---|---|---|
@@ -52,15 +81,12 @@ chirb_block holds an 8-bit counter and an 8-bit shift register of DFFR_X1, clear
 | shift_in | input | serial input of the shift register |
 | count[7:0] | output | counter |
 | shift[7:0] | output | shift register |
+| sample[3:0] | output | shift[7:4] ^ count[7:4], on flip-flops without reset |
+| version[3:0] | output | 4'b0101, from TIEHI and TIELO |
+| spare[1:0] | output | the spare INV_X2 and INV_X4 |
 
-A root CLKBUF_X4 drives four CLKBUF_X4, and each of those clocks four registers. The floorplan's remove_buffers would take these out, so they are dont_touch until the floorplan ends. Yosys reads only Chirb's typical nominal Liberty, maps the registers onto DFFR_X1 and the logic onto NAND2_X1 and INV_X1, and stops on a constant, because Chirb has no tie cell.
+Every row cell appears in the routed block. The plain flip-flops are DFFR_X1 with RESET_B on a TIEHI each, and the spare inverters have their inputs on TIELO. Their outputs are brought out, because the floorplan's eliminate_dead_logic removes cells whose outputs drive nothing. The resizer adds BUF_X2 and INV_X2, and clock-tree synthesis builds the tree of CLKBUF_X4 and hangs an INV_X4 on a leaf net as a dummy load.
 
-`flow/block/run.sh` runs synthesis and the flow, fills every gap with FILL1 and FILL2, and writes the following into build/block (or the folder that BLOCK_WORK names). The flow's only seed, OR_SEED, is fixed in the design configuration.
+## alu8
 
-| file | content |
-|---|---|
-| 6_final.odb, 6_final.gds | the routed block, its GDS merged with the cells' GDS from build/gds |
-| 6_final.v, 6_final.sdc | netlist and constraints |
-| block.spef | parasitics of the routed wires, extracted by OpenRCX with the kit platform's rules |
-| summary.txt | the tap check, size, cells, utilisation, detailed-route iterations and wire length |
-| clock.txt | OpenSTA's clock latency at every register and the skew across the CLKBUF_X4 fan-out, at typ_1p20V_25C_nominal with the extracted parasitics |
+alu8 (flow/designs/alu8) registers two 8-bit operands and a 2-bit operation on plain flip-flops and writes their sum, difference, AND or XOR with a carry into a result register. An 8-bit counter with an enable and without reset, and a 4-bit constant, complete it. Its figures are in the report on the routed block.
