@@ -208,7 +208,7 @@ def page(name, figures, text, line, picture, pdf, png=None):
         axis.legend(fontsize=6)
         axis.grid(True, linewidth=0.3)
     else:
-        fig.text(0.06, 0.45, "No timing: the cell has no signal pins.", fontsize=10)
+        fig.text(0.06, 0.45, "No timing: the cell has no input pin.", fontsize=10)
 
     if line:
         fig.text(0.06, 0.22, "Kit comparison (reports, Kit comparison)", fontsize=10, fontweight="bold")

@@ -112,7 +112,7 @@ The third reading studied the bias rows on the klayout-pex chain and the extract
      - ``test_dffr_robustness.py::test_pulse_on_d_beyond_a_rail_leaves_q`` pulses D below ground and above VDD while the master is closed and ``test_reset_with_clk_high_keeps_every_device_within_the_limit`` drops RESET_B with CLK high, both on the extracted netlist (the earlier circuit failed all three: Q flipped for D at -0.9 V and at 2.1 V, and 1.669 V from s1 to sn9); the bias_stress bench over every process, supply and bias point; reports/kit_comparison.md sets D's capacitance, CLK to Q, setup and hold against sg13g2_dfrbp_1 on one definition
    * - 19
      - BUF_X2, TIEHI and TIELO first among the rest of the core, and the usual steps of OpenROAD-flow-scripts in the platform
-     - ``test_flow.py::test_constants_and_a_flip_flop_without_reset_take_the_tie_cells`` synthesises a constant and a flip-flop without reset onto the Liberty; ``test_every_cell_the_platform_names_is_in_the_lef_and_the_liberty`` with ``test_cell_or_pin_that_does_not_exist_is_found`` reads the platform's configuration; ``test_views.py::test_every_bias_pin_of_the_committed_lef_has_a_shape`` holds the bias pins to a shape OpenROAD reads; the sign-off's routed check on the block of ``make block``, which runs CTS, repair_design and repair_timing and uses BUF_X2, TIEHI and TIELO
+     - ``test_flow.py::test_constants_and_a_flip_flop_without_reset_take_the_tie_cells`` synthesises a plain flip-flop and a constant with the platform and finds DFFR_X1 with RESET_B on TIEHI, and TIELO; ``test_every_cell_the_platform_names_is_in_the_lef_and_the_liberty`` and ``test_cell_or_pin_that_does_not_exist_is_found`` hold the platform's cells to the views; the sign-off's routed check passes on chirb_block, which uses every row cell, and on alu8 (flow/designs/alu8), a second design of the project's own with plain flip-flops, constants and arithmetic, closed at 2.1 ns (reports, Routed designs)
    * - 20
      - one flip-flop per deck, and constraint searches that start from the neighbouring point and step on the measured CLK to Q
      - ``test_sequential.py::test_stepped_search_and_bisection_agree_on_one_setup_point`` runs one setup point of DFFR_X1 by both searches and holds them within the 2 ps resolution; ``test_search.py::test_edge_outside_the_first_steps_widens_the_search_or_fails``, ``test_clock_to_output_that_is_not_monotonic_fails`` and ``test_missing_measurement_stops_the_search`` hold the search to its failures; studies/constraint_search compares both searches at every table point of the six corner and bias points; the README's build section gives the two-core times, and signoff/pending holds the characterisation time over its budget

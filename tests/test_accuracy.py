@@ -1,11 +1,3 @@
-"""The characteriser's time step and tolerances held to a fine fixed step (finding 12 of the design review table).
-
-One timing deck of each logic cell, with the lightest load alone, at the fastest and the slowest
-input slew and at every corner and bias point, runs once with the production settings and once with
-a 2 ps cap and ngspice's default tolerances. The production decks with all five loads were held to
-the same bounds over every slew by studies/time_step.
-"""
-
 import concurrent.futures
 
 import pytest

@@ -1,5 +1,3 @@
-"""The characteriser against hand calculations on ideal switch cells, and its refusals."""
-
 import concurrent.futures
 import math
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""The committed Liberty: bias points in the order the trim needs, and the Verilog's specify delays."""
-
 import re
 
 import pytest

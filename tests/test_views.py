@@ -1,5 +1,3 @@
-"""The LEF writer's refusals, flexcell's plan of INV_X1, and the bodies in the sign-off's extraction of INV_X1."""
-
 import re
 import shutil
 import subprocess

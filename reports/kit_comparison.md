@@ -177,4 +177,4 @@ Both flip-flops' setup and hold rows are found at the typical nominal point alon
 
 ## Run
 
-This report was written by `python -m chirb.compare` on commit 78cef92 with uncommitted changes, in 103 s on 3 workers (cores 0, 1, 2, 3, 4, 5, 6 and 7).
+This report was written by `python -m chirb.compare` on commit 1d1c856, in 29 s on 3 workers.
