@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: flow/run.sh DESIGN_FOLDER, with the results in build/NAME (or the folder that BLOCK_WORK names)
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

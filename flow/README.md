@@ -35,7 +35,7 @@ BIASTAP, ISOCAP, FILL1 and FILL2 are dont_use, in the Liberty and in DONT_USE_CE
 
 ### Technology LEF
 
-The flow's first step writes the kit's technology LEF with two masterslice layers, NWell and PWell, in front of GatPoly (tech_lef.py, into the work folder). The LEF puts the VNW and VPW pins of every cell without bias metal on these layers, over the cell's NWell and its isolated p-well, where the cell's well labels lie. OpenROAD thus finds a shape for every pin.
+Before its first step that reads LEF, the flow writes the kit's technology LEF with two masterslice layers, NWell and PWell, in front of GatPoly (tech_lef.py, into the work folder). The LEF puts the VNW and VPW pins of every cell without bias metal on these layers, over the cell's NWell and its isolated p-well, where the cell's well labels lie. OpenROAD thus finds a shape for every pin.
 
 ### Tracks
 
@@ -48,7 +48,7 @@ The tracks are drawn from spec/template.toml and counted from the corner of the 
 
 ### Taps
 
-taps.tcl runs in the floorplan's tapcell step in place of OpenROAD's tapcell, whose staggered taps would break the BIASTAP columns. taps.py computes the placement, and taps.tcl puts it into the database with every tap FIRM. Every row ends in an ISOCAP with its NWell column towards the row's end (unflipped at the left end, mirrored at the right end) and a BIASTAP beside it on the inner side. Further BIASTAP columns are spread evenly between the two end columns at whole sites, so that no two neighbouring columns are further apart than the template's column pitch. The rows must all have the same span, so that every column lies at the same x in every row and its Metal2 straps run through.
+taps.tcl runs in the floorplan's tapcell step in place of OpenROAD's tapcell, whose staggered taps would break the BIASTAP columns. repair_tie_fanout has by then put each tie cell beside its load, so taps.tcl first takes back the placement of every cell that is not fixed, and the global placement places those cells among the taps. taps.py computes the placement, and taps.tcl puts it into the database with every tap FIRM. Every row ends in an ISOCAP with its NWell column towards the row's end (unflipped at the left end, mirrored at the right end) and a BIASTAP beside it on the inner side. Further BIASTAP columns are spread evenly between the two end columns at whole sites, so that no two neighbouring columns are further apart than the template's column pitch. The rows must all have the same span, so that every column lies at the same x in every row and its Metal2 straps run through.
 
 The placer stops with a message naming the row or the cell for:
 
