@@ -6,7 +6,10 @@ PY := $(VENV)/bin/python
 # every cell folder; the LEF lists them in the sign-off configuration's order, which chirb.build reads
 CELLS := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-SOURCES := $(wildcard chirb/*.py) spec/template.toml
+# the modules that draw a cell (chirb.build and what it and the cells' layout.py import), so that an edit of
+# a characteriser or a bench does not draw every cell again
+LAYOUT_SOURCES := $(addprefix chirb/,__init__.py build.py lef.py kit.py template.py draw.py flexplan.py finish.py families.py) \
+	spec/template.toml
 
 CORNERS := $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/chirb.limits.toml", "rb"))["corner"]))')
 CHARACTERISER := chirb/runs.py chirb/logic.py chirb/sequential.py chirb/search.py chirb/characterise.py chirb/liberty.py spec/characterisation.toml signoff/chirb.limits.toml
@@ -23,7 +26,7 @@ $(VENV)/done: pyproject.toml
 
 venv: $(VENV)/done
 
-build/gds/%.gds: cells/%/layout.py $(SOURCES) $(VENV)/done
+build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES) $(VENV)/done
 	$(PY) -m chirb.build cells $*
 
 # the test structure is drawn from the layout sources of its parts

@@ -270,8 +270,8 @@ def references(flop, corner, config, folder):
 
 
 def candidate_deck(flop, corner, config, point, value, reference=None):
-    """The deck of one candidate value and its measure names: the output and latch nodes' extremes for
-    removal, else the output at the end and, with a reference delay, the output at the push-out limit and
+    """The deck of one candidate value and its measure names: the output's extreme and the latch nodes'
+    levels at the end for removal, else the output at the end and, with a reference delay, the output at the push-out limit and
     the clock to output delay."""
     vdd, th = corner.vdd, config["delay"]
     copies, clock_at, stop, ramp = scenario(flop, config, point, value, vdd)
@@ -279,8 +279,8 @@ def candidate_deck(flop, corner, config, point, value, reference=None):
     measures = []
     if point.kind == "removal":
         measures += [f"meas tran output_max max v({out}_0) from=0 to={stop:g}n",
-                     f"meas tran master_min min v(x0.{flop.master}) from=0 to={stop:g}n",
-                     f"meas tran slave_min min v(x0.{flop.slave}) from=0 to={stop:g}n"]
+                     f"meas tran master_end find v(x0.{flop.master}) at={stop:g}n",
+                     f"meas tran slave_end find v(x0.{flop.slave}) at={stop:g}n"]
     else:
         for k in range(len(copies)):
             measures.append(f"meas tran final_{k} find v({out}_{k}) at={stop:g}n")
@@ -296,10 +296,11 @@ def candidate_deck(flop, corner, config, point, value, reference=None):
 
 def judge(flop, config, point, values, vdd):
     """Whether a candidate's run passes: the output at its rail, in time where a reference is given, or for
-    removal the output and both latch nodes within the glitch limit of their cleared levels."""
+    removal the output within the glitch limit of its cleared level throughout and both latch nodes within it
+    at the end."""
     if point.kind == "removal":
         limit = config["glitch"] * vdd
-        return values["output_max"] <= limit and values["master_min"] >= vdd - limit and values["slave_min"] >= vdd - limit
+        return values["output_max"] <= limit and values["master_end"] >= vdd - limit and values["slave_end"] >= vdd - limit
     high = expected_output(flop, point)
     if not all(runs.at_rail(values[name], high, vdd) for name in values if name.startswith("final_")):
         return False
@@ -313,13 +314,13 @@ def margin(flop, config, point, values, vdd, reference=None, folder=None):
     judge() has it, and -1 where nothing near the limit is seen.
 
     Setup, hold and recovery give the push-out of the clock to output delay over its reference, and None where
-    the output does not end at its rail, which leaves nothing to step on. Removal gives the largest excursion
-    of the output and both latch nodes from their cleared levels, as a share of the supply, over the glitch
-    limit.
+    the output does not end at its rail, which leaves nothing to step on. Removal gives the largest of the
+    output's excursion from its cleared level and the latch nodes' distance from theirs at the end, as a share
+    of the supply, over the glitch limit.
     """
     if point.kind == "removal":
         # a node that has swung the whole supply has flipped, whatever its overshoot
-        excursion = min(max(values["output_max"], vdd - values["master_min"], vdd - values["slave_min"]), vdd)
+        excursion = min(max(values["output_max"], vdd - values["master_end"], vdd - values["slave_end"]), vdd)
         return excursion / vdd / config["glitch"] - 1
     if point.kind not in PUSHED or reference is None:
         raise CharacteriseError(f"no margin for {point.kind} without a reference delay")

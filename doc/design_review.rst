@@ -84,7 +84,7 @@ BIASTAP straps across stacked domains
    BIASTAP's VPW strap runs the full cell height on Metal2 (x = 0.14 to 0.34 um in the cell), so a BIASTAP in the flipped row above, placed at the same x, touches it at the shared edge. Two domains stacked row over row with columns at the same x therefore share VPW, although their p-well islands are apart. This was read off the BIASTAP layout, not simulated. Rule for the tap script: where two domains meet between rows, one domain's columns shift by at least a BIASTAP width while keeping the column pitch, and a check finds no VPW straps of different domains touching.
 
 Removal of RESET_B
-   In a correct removal Q stays reset, so there is no CLK to Q edge to push out by 10 %, and a bisection on push-out would return the recovery edge with its sign changed. Rule for the sequential characterisation: removal is the earliest release of RESET_B after CLK for which Q and both internal latches stay reset, within a stated glitch limit and margin. Setup, hold and recovery keep the 10 % push-out. DFFR_X1's removal is taken so, with the glitch limit and margin in spec/characterisation.toml. ``test_sequential.py::test_latches_stay_cleared_at_the_stated_removal`` simulates the stated removal plus its margin and finds Q and both latch nodes within the glitch limit, and ``test_removal_glitch_limit`` holds the judgement just inside and just past that limit.
+   In a correct removal Q stays reset, so there is no CLK to Q edge to push out by 10 %, and a bisection on push-out would return the recovery edge with its sign changed. Rule for the sequential characterisation: removal is the earliest release of RESET_B after CLK for which Q and both internal latches stay reset, within a stated glitch limit and margin. Setup, hold and recovery keep the 10 % push-out. DFFR_X1's removal is taken with Q held within the glitch limit of its cleared level for the whole run and both latch nodes within it at the end (spec/characterisation.toml). The first form of the rule held the latch nodes within the glitch limit throughout, and the redrawn DFFR_X1 broke it. Its master node m2 is held by a RESET_B pull-up, which lets go as RESET_B rises, and while a slow CLK edge is still closing the master's input gate m2 dips and then recovers. On the extracted netlist at typ nominal (CLK slew 250 ps, RESET_B slew 20 ps; ``studies/removal/sweep.py``, README of that study) Q stays cleared and both latch nodes end cleared for every release from 70 ps before CLK on, and Q is captured at 80 ps before, while m2 dips by more than 10 % of the supply for every release up to 60 ps after CLK (to 0.37 V at 70 ps before). A limit on the dip put the table 145 ps after the edge at which the cell fails, and the sign-off's arcs check found the cell still working 30 % short of that figure. ``test_sequential.py::test_output_and_latches_stay_cleared_at_the_stated_removal`` simulates the stated removal plus its margin and finds Q and both latch nodes within the glitch limit, and ``test_removal_glitch_limit`` holds the judgement just inside and just past that limit.
 
 The edge that the bias rows measure
    The bias_sweep bench follows this rule: it measures both edges, prints monotonic = 1 only where both fall at every step, and reports the smaller range; ``test_bias_sweep.py::test_the_smaller_range_of_the_two_edges_is_reported`` and ``test_a_step_that_does_not_fall_breaks_monotonic_on_either_edge`` hold it. With VPW moved alone, the falling input edge of the chain of INV_X1 and CLKBUF_X4 changed by 5.66 % at typ, under the specification's 8 %, because VPW moves the NMOS alone and a chain's two input edges then change by different amounts. Along the trim path, where both wells move, the smaller edge changes by 11.90 % at typ and 12.94 % at slow (the rising input edge at both; reports/bias_sweep.md, make sweep on commit cf43b51), and bias_range is met. On a chain of three INV_X1 stages (the netlist of ``signoff extract``, typ, 1.2 V, 25 C, run by ``studies/bias_edges/run.sh``) the rising input edge changed by 12.4 % of nominal from VPW = -0.25 V to +0.3 V and the falling edge by 9.5 %. The case holds in kind: the edges differ, and a bench that measured only the rising edge would report the larger range. In this chain both edges stay above the specification's 8 %, so the size that the case computed (9.3 % against 4.7 %) was not seen. Rule for the bias_sweep bench: its chain is fixed as INV_X1 followed by CLKBUF_X4, it measures both input edges, reports the smaller range, and reports ``monotonic = 1`` only where both edges fall strictly at every VPW step.

@@ -96,3 +96,49 @@ def test_module_that_does_not_parse_fails(tmp_path):
     write_package(tmp_path, {"fake/__init__.py": "", "fake/a.py": "from . import (\n"})
     with pytest.raises(SyntaxError):
         import_graph(tmp_path, "fake")
+
+
+# the Makefile draws a cell again when one of LAYOUT_SOURCES changes, so the list must hold every module
+# that drawing a cell imports
+
+def layout_sources(makefile):
+    """The chirb modules of the Makefile's LAYOUT_SOURCES, as dotted names; a Makefile without it fails."""
+    text = makefile.read_text().replace("\\\n", " ")
+    line = next((line for line in text.splitlines() if line.startswith("LAYOUT_SOURCES :=")), None)
+    if line is None:
+        raise ValueError(f"{makefile} has no LAYOUT_SOURCES")
+    listed = line.split("addprefix chirb/,", 1)[1].split(")", 1)[0].split()
+    return {"chirb" if name == "__init__.py" else "chirb." + name.removesuffix(".py") for name in listed}
+
+
+def drawing_modules(root, graph):
+    """chirb.build and every chirb module that it or a cell's layout.py imports, followed through the graph."""
+    names = set(graph)
+    wanted = ["chirb", "chirb.build"]
+    for path in sorted((root / "cells").glob("*/layout.py")):
+        tree = ast.parse(path.read_text(), filename=str(path))
+        wanted += [target for node in ast.walk(tree) if isinstance(node, (ast.Import, ast.ImportFrom))
+                   for target in imported(node, "layout", False, names)]
+    found = set()
+    while wanted:
+        module = wanted.pop()
+        if module not in found:
+            found.add(module)
+            wanted += sorted(graph.get(module, ()))
+    return found
+
+
+def test_the_makefile_draws_again_on_every_module_that_drawing_imports():
+    found = drawing_modules(ROOT, import_graph(ROOT, "chirb"))
+    assert {"chirb.build", "chirb.families", "chirb.finish", "chirb.kit"} <= found
+    assert found <= layout_sources(ROOT / "Makefile")
+
+
+def test_a_drawing_module_left_out_of_the_makefile_is_found(tmp_path):
+    makefile = tmp_path / "Makefile"
+    makefile.write_text((ROOT / "Makefile").read_text().replace(" families.py", ""))
+    missing = drawing_modules(ROOT, import_graph(ROOT, "chirb")) - layout_sources(makefile)
+    assert missing == {"chirb.families"}
+    makefile.write_text("all:\n")
+    with pytest.raises(ValueError, match="has no LAYOUT_SOURCES"):
+        layout_sources(makefile)

@@ -154,16 +154,16 @@ def test_pulse_narrower_than_its_ramps_crosses_at_the_given_times():
 def test_removal_glitch_limit(flop, config):
     point = Point("removal", "rise", "RESET_B", SLEW, SLEW)
     limit = config["glitch"] * TYP.vdd
-    clean = {"output_max": 0.0, "master_min": TYP.vdd, "slave_min": TYP.vdd}
+    clean = {"output_max": 0.0, "master_end": TYP.vdd, "slave_end": TYP.vdd}
     assert sequential.judge(flop, config, point, clean, TYP.vdd)
     for name, inside, past in [("output_max", 0.99 * limit, 1.01 * limit),
-                               ("master_min", TYP.vdd - 0.99 * limit, TYP.vdd - 1.01 * limit),
-                               ("slave_min", TYP.vdd - 0.99 * limit, TYP.vdd - 1.01 * limit)]:
+                               ("master_end", TYP.vdd - 0.99 * limit, TYP.vdd - 1.01 * limit),
+                               ("slave_end", TYP.vdd - 0.99 * limit, TYP.vdd - 1.01 * limit)]:
         assert sequential.judge(flop, config, point, clean | {name: inside}, TYP.vdd), name
         assert not sequential.judge(flop, config, point, clean | {name: past}, TYP.vdd), name
     # one latch node inside and the other past, in both orders
-    assert not sequential.judge(flop, config, point, clean | {"master_min": 0.0}, TYP.vdd)
-    assert not sequential.judge(flop, config, point, clean | {"slave_min": 0.0}, TYP.vdd)
+    assert not sequential.judge(flop, config, point, clean | {"master_end": 0.0}, TYP.vdd)
+    assert not sequential.judge(flop, config, point, clean | {"slave_end": 0.0}, TYP.vdd)
 
 
 def test_push_out_limit(flop, config):
@@ -204,7 +204,7 @@ def test_clock_to_output_at_the_stated_constraint(flop, config, pool, references
     assert short > (1 + config["push_out"]) * reference
 
 
-def test_latches_stay_cleared_at_the_stated_removal(flop, config, pool, tmp_path):
+def test_output_and_latches_stay_cleared_at_the_stated_removal(flop, config, pool, tmp_path):
     point = Point("removal", "rise", "RESET_B", SLEW, SLEW)
     found, passes = find(flop, config, pool, tmp_path / "search", point)
     stated = found + config["removal_margin_ns"]
@@ -212,8 +212,8 @@ def test_latches_stay_cleared_at_the_stated_removal(flop, config, pool, tmp_path
     values = runs.simulate(tmp_path / "stated", text, names)
     limit = config["glitch"] * TYP.vdd
     assert values["output_max"] <= limit
-    assert min(values["master_min"], values["slave_min"]) >= TYP.vdd - limit
-    # a release one step of the resolution earlier disturbs a latch node or the output
+    assert min(values["master_end"], values["slave_end"]) >= TYP.vdd - limit
+    # a release one step of the resolution earlier disturbs the output or leaves a latch node flipped
     assert not passes(found - config["resolution_ns"])
 
 
@@ -362,11 +362,11 @@ def test_margin_without_a_switched_output_or_a_delay(flop, config):
         sequential.margin(flop, config, point, {"final_0": 0.0, "delay": None}, TYP.vdd, 0.3, "run")
 
 
-@pytest.mark.parametrize("name", ["output_max", "master_min", "slave_min"])
+@pytest.mark.parametrize("name", ["output_max", "master_end", "slave_end"])
 def test_removal_margin_takes_the_largest_excursion(flop, config, name):
     point = Point("removal", "rise", "RESET_B", SLEW, SLEW)
     limit = config["glitch"] * TYP.vdd
-    clean = {"output_max": 0.0, "master_min": TYP.vdd, "slave_min": TYP.vdd}
+    clean = {"output_max": 0.0, "master_end": TYP.vdd, "slave_end": TYP.vdd}
     for share, passes in ((0.99, True), (1.01, False)):
         values = clean | {name: share * limit if name == "output_max" else TYP.vdd - share * limit}
         found = sequential.margin(flop, config, point, values, TYP.vdd)

@@ -80,13 +80,13 @@ DFFR_X1 is characterised by chirb/sequential.py with the same time step, toleran
 | CLK to Q and QN (rising_edge) | 5 by 5 delay and slew tables, as for the logic cells, with D held at each level |
 | RESET_B to Q (clear) and to QN (preset) | 5 by 5 tables, the slower of the two CLK levels |
 | setup and hold of D, recovery of RESET_B | 3 by 3 tables (constrained pin slew by CLK slew), each the value at which CLK to Q is pushed out by 10 % over its value with no edge near the clock |
-| removal of RESET_B | the earliest release after CLK for which Q and both latch nodes (m2 and s1) stay within the glitch limit of their cleared levels, plus the removal margin; a correct removal gives no CLK to Q edge to push out |
+| removal of RESET_B | the earliest release after CLK for which Q stays within the glitch limit of its cleared level throughout and both latch nodes (m2 and s1) end within it of theirs, plus the removal margin; a correct removal gives no CLK to Q edge to push out |
 | min_pulse_width of CLK high and low and of RESET_B low | the narrowest pulse that still captures or clears, plus the width margin, at each constrained pin slew |
 | pin capacitance, internal power, leakage | as for the logic cells; leakage for every input vector with each stored value, the latch nodes started from the stored value |
 
 #### Constraint searches
 
-Every constraint deck holds one flip-flop. Each search ends with a bracket no wider than the resolution (2 ps) around the edge between failing and passing values, and the table holds its passing end. Setup, hold and recovery measure CLK to Q in each candidate deck, and removal measures the largest excursion of Q and both latch nodes from their cleared levels. The search steps on the logarithm of that figure over its limit (the 10 % push-out, or the glitch limit), which is close to a straight line near the edge, because the push-out decays about exponentially away from it.
+Every constraint deck holds one flip-flop. Each search ends with a bracket no wider than the resolution (2 ps) around the edge between failing and passing values, and the table holds its passing end. Setup, hold and recovery measure CLK to Q in each candidate deck, and removal measures the largest of Q's excursion from its cleared level and the latch nodes' distance from theirs at the end of the run. The search steps on the logarithm of that figure over its limit (the 10 % push-out, or the glitch limit), which is close to a straight line near the edge, because the push-out decays about exponentially away from it.
 
 A table point starts at the estimate of the points before it: the one before it in its row, moved by the change that the row above shows between those columns. The first row has no row above, so there the change is taken from the reference CLK to Q delays. A slower clock edge reaches the latches later by about the growth of that delay, so setup and recovery fall by it and hold and removal grow by it. The first point of a table starts at the clock edge. From runs that all pass or all fail, the search steps to the zero of the secant through the last two runs, or of the neighbouring point's slope through the last one, and half the resolution beyond it. Inside a bracket it takes regula falsi with the Illinois weights.
 
