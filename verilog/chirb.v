@@ -83,7 +83,7 @@ module DFFR_X1 (D, CLK, RESET_B, Q, QN);
     (RESET_B => Q) = (0.4766);
     (CLK => QN) = (0.3045, 0.3162);
     (RESET_B => QN) = (0.4901);
-    $recrem(posedge RESET_B, posedge CLK, 0.1593, 0.0295);
+    $recrem(posedge RESET_B, posedge CLK, 0.1593, -0.1369);
     $setuphold(posedge CLK, negedge D, 0.1378, -0.0750);
     $setuphold(posedge CLK, posedge D, 0.1568, -0.1283);
   endspecify

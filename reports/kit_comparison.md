@@ -177,4 +177,4 @@ Both flip-flops' setup and hold rows are found at the typical nominal point alon
 
 ## Run
 
-This report was written by `python -m chirb.compare` on commit 1d1c856, in 29 s on 3 workers.
+This report was written by `python -m chirb.compare` on commit b67bf12 with uncommitted changes, in 104 s on 3 workers (cores 4, 5, 6 and 7).
