@@ -10,6 +10,8 @@ and the well labels, with the column positions that place() returns.
 
 import dataclasses
 
+import klayout.db as db
+
 from . import draw, flexplan
 from .draw import snap
 from .kit import RULES
@@ -251,6 +253,30 @@ def _strap(cell, x, rows, band):
         cell.box("Metal1", snap(x - half), snap(min(rows) - cap), snap(x + half), t.height)
 
 
+def lower_rail_contact(cell, placed, x):
+    """Moves the one contact of the VSS column at x down to the NMOS band's bottom and shortens the column's
+    strap to match, which leaves room for a Metal1 wire between the strap and the pins in the gap."""
+    t, half, cap = cell.template, STRAP / 2, RULES["Cnt.a"] / 2 + RULES["M1.c1"]
+    contacts = [(cx, cy) for cx, cy in placed.contacts["VSS"] if abs(cx - x) < 1e-6 and cy < t.nwell_edge]
+    if len(contacts) != 1:
+        raise ValueError(f"{cell.name}: the VSS column at x = {x} um holds {len(contacts)} NMOS contacts, not one")
+    (_, old), = contacts
+    low = snap(t.nmos_bottom + RULES["Cnt.c"] + RULES["Cnt.a"] / 2)
+    drawn = {"Cont": db.DBox(snap(x - RULES["Cnt.a"] / 2), snap(old - RULES["Cnt.a"] / 2), snap(x + RULES["Cnt.a"] / 2),
+                             snap(old + RULES["Cnt.a"] / 2)),
+             "Metal1": db.DBox(snap(x - half), 0, snap(x + half), snap(old + cap))}
+    for layer, box in drawn.items():
+        shapes = cell.cell.shapes(cell.layer(layer))
+        found = [shape for shape in shapes.each() if shape.is_box() and shape.dbox == box]
+        if len(found) != 1:
+            raise ValueError(f"{cell.name}: no single {layer} box {box} at the VSS column at x = {x} um")
+        shapes.erase(found[0])
+    cell.contact(x, low)
+    cell.box("Metal1", snap(x - half), 0, snap(x + half), snap(low + cap))
+    placed.contacts["VSS"] = [(cx, low if (cx, cy) == contacts[0] else cy) for cx, cy in placed.contacts["VSS"]]
+    return low
+
+
 def gate_contact(cell, gate_x, contact_x, y=None):
     """A contact on a poly pad in the gap between the bands, joined to the gate column at gate_x."""
     y = cell.template.gate_contact_y if y is None else y
@@ -277,17 +303,25 @@ def signal_strip(cell, x, points, width=STRAP, bottom=None):
     return cell.box("Metal1", snap(x - width / 2), snap(low), snap(x + width / 2), snap(top))
 
 
-def input_pin(cell, net, gate_x, side, tracks, y=None):
+def input_pin(cell, net, gate_x, side, tracks, y=None, track=None):
     """A gate contact beside the gate column on Metal1 track y, the gap's track unless given, side -1
-    for left and +1 for right, with a Metal1 pin out to the nearest Metal2 track on that side."""
+    for left and +1 for right, with a Metal1 pin out to the nearest Metal2 track on that side, or to
+    track when given."""
     y = cell.template.gate_contact_y if y is None else y
     contact_x = snap(gate_x + side * PAD_OFFSET)
     contact = gate_contact(cell, gate_x, contact_x, y)
-    track = min((x for x in tracks if (x - contact_x) * side >= 0), key=lambda x: abs(x - contact_x))
+    if track is None:
+        track = min((x for x in tracks if (x - contact_x) * side >= 0), key=lambda x: abs(x - contact_x))
     reach = RULES["V1.a"] / 2 + RULES["V1.c"]
     cap = RULES["V1.a"] / 2 + RULES["V1.c1"]
     left = snap(min(track - reach, contact.left - RULES["M1.c1"]))
     right = snap(max(track + reach, contact.right + RULES["M1.c1"]))
+    # a short pad grows toward its gate to M1.d
+    grow = max(0, RULES["M1.d"] / (2 * cap) - (right - left))
+    if grow and side < 0:
+        right = snap(right + grow + draw.GRID / 2)
+    elif grow:
+        left = snap(left - grow - draw.GRID / 2)
     cell.pin("Metal1", net, left, snap(y - cap), right, snap(y + cap), (contact_x, y))
     return contact
 

@@ -62,6 +62,7 @@ RULES = {
     "M1.a": 0.16,     # Metal1 width
     "M1.b": 0.18,     # Metal1 space
     "M1.c1": 0.05,    # Metal1 end cap enclosure of Cont
+    "M1.d": 0.09,     # Metal1 area, in um2
     "V1.a": 0.19,     # Via1 width
     "V1.c": 0.01,     # Metal1 enclosure of Via1
     "V1.c1": 0.05,    # Metal1 end cap enclosure of Via1
