@@ -82,6 +82,7 @@ def test_netlist_without_subcircuit_stops():
 
 def test_kit_pins_and_function():
     assert compare.kit_function("sg13g2_nand2_1").replace(" ", "") == "!(A&B)"
+    assert compare.kit_function("sg13g2_a21oi_1").replace(" ", "") == "!((A1&A2)|B1)"
     assert compare._pin_directions("sg13g2_dfrbp_1")["Q_N"] == "O"
     with pytest.raises(compare.CompareError, match="no cell sg13g2_none_1"):
         compare.kit_function("sg13g2_none_1")
@@ -91,6 +92,12 @@ def test_pin_map_keeps_same_names_and_pairs_the_rest():
     own = runs.Cell("DFFR_X1", (), ("D", "CLK", "RESET_B"), ("Q", "QN"), "", 1, 1, None)
     kit = runs.Cell("sg13g2_dfrbp_1", (), ("CLK", "D", "RESET_B"), ("Q", "Q_N"), "", 1, 1, None)
     assert compare._pin_map(own, kit) == {"D": "D", "CLK": "CLK", "RESET_B": "RESET_B", "Q": "Q", "QN": "Q_N"}
+
+    # a three-input cell keeps A1 and A2 and pairs its B with the kit's B1, in either port order of the kit
+    own = runs.Cell("AOI21_X1", (), ("A1", "A2", "B"), ("Y",), "", 1, 1, None)
+    for inputs in (("A1", "A2", "B1"), ("B1", "A2", "A1")):
+        kit = runs.Cell("sg13g2_a21oi_1", (), inputs, ("Y",), "", 1, 1, None)
+        assert compare._pin_map(own, kit) == {"A1": "A1", "A2": "A2", "B": "B1", "Y": "Y"}
 
 
 def tie_result():

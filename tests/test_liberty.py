@@ -24,7 +24,8 @@ def out_of_order(base, name, pin, kind):
 # a trim domain moves both wells, so both edges of every logic cell fall from slow-down to speed-up
 @pytest.mark.parametrize("base", BASES)
 @pytest.mark.parametrize("name, pin", [("INV_X1", "A"), ("INV_X2", "A"), ("INV_X4", "A"), ("NAND2_X1", "A1"), ("NAND2_X1", "A2"),
-                                       ("BUF_X2", "A"), ("CLKBUF_X4", "A")])
+                                       ("NOR2_X1", "A"), ("NOR2_X1", "B"), ("AOI21_X1", "A1"), ("AOI21_X1", "A2"),
+                                       ("AOI21_X1", "B"), ("BUF_X2", "A"), ("CLKBUF_X4", "A")])
 @pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
 def test_delay_falls_from_slowdown_to_speedup(base, name, pin, kind):
     assert out_of_order(base, name, pin, kind) == []
@@ -40,8 +41,8 @@ def test_order_check_finds_a_swapped_file(monkeypatch):
 def test_specify_delays_come_from_the_typical_nominal_tables():
     text = (ROOT / "verilog" / "chirb.v").read_text()
     nominal = library("typ_1p20V_25C_nominal")
-    for name, pins in {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "BUF_X2": ["A"],
-                       "CLKBUF_X4": ["A"]}.items():
+    for name, pins in {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "NOR2_X1": ["A", "B"],
+                       "AOI21_X1": ["A1", "A2", "B"], "BUF_X2": ["A"], "CLKBUF_X4": ["A"]}.items():
         module = re.search(rf"module {name} .*?endmodule", text, re.S)[0]
         for pin in pins:
             rise, fall = map(float, re.search(rf"\({pin} => Y\) = \(([^,]+), ([^)]+)\);", module).groups())
@@ -59,7 +60,8 @@ BIAS_CAPACITANCE_PCT = 5
 def test_pin_capacitance_holds_across_bias(base, bias):
     nominal = liberty.pin_capacitances(library(f"{base}_nominal"), f"{base}_nominal")
     other = liberty.pin_capacitances(library(f"{base}_{bias}"), f"{base}_{bias}")
-    pins = {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "BUF_X2": ["A"], "CLKBUF_X4": ["A"],
+    pins = {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "NOR2_X1": ["A", "B"],
+            "AOI21_X1": ["A1", "A2", "B"], "BUF_X2": ["A"], "CLKBUF_X4": ["A"],
             "DFFR_X1": ["D", "CLK", "RESET_B"]}
     assert set(nominal) == {(name, pin) for name, names in pins.items() for pin in names}
     assert liberty.capacitance_spread(nominal, other, BIAS_CAPACITANCE_PCT) == []

@@ -40,8 +40,11 @@ def build(path, t=None):
     low = finish.lower_rail_contact(cell, placed, vss_right)
     wire = (snap(low + cap + space), snap(pad[0] - space))
     column = (snap(right - RULES["Cnt.a"] / 2), snap(max(tracks) + reach))
-    shapes = [(snap(middle - half), floor, snap(vss_right - half - space), wire[1]),
-              (snap(middle - half), wire[0], column[1], wire[1]),
+    edge = snap(vss_right - half - space)
+    riser = snap(edge - RULES["M1.a"])
+    shapes = [(snap(middle - half), floor, edge, snap(max(y for x, y in drains if x == middle) + cap)),
+              (riser, floor, edge, wire[1]),
+              (riser, wire[0], column[1], wire[1]),
               (column[0], wire[0], column[1], snap(max(y for _, y in drains) + cap))]
     for box in shapes:
         cell.box("Metal1", *box)
