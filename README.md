@@ -112,6 +112,15 @@ bias_stress prints the largest voltage between two terminals of any device of ea
 
 NAND2_X1's stack node n1 carries a contact and a Metal1 plate that runs under the output's wiring. When both inputs fall together, n1 floats, and gate coupling pulls it below ground; the plate's 0.27 fF to Y lets the output's rise pull it back up. This cut NAND2_X1's largest terminal voltage from 1.682 V to 1.536 V (ff, 1.32 V, slow-down) and its transient forward bias at speed-up from 0.590 to 0.501 V, at no area, 6 % more capacitance on A2 and under 1.2 % more delay at the middle of the tables (typ nominal, characteriser on the extracted netlist, commit a8af3b8, cores 2 and 3).
 
+NOR2_X1 and AOI21_X1 are mended in the same way. NOR2_X1's stack node n1 lies between its two PMOS, and when both inputs rise together it floats and is pushed above VDD while the output falls. n1 carries a full column of contacts, and its Metal1 reaches within M1.b of the output's PMOS column, so the output's fall pulls n1 back down. AOI21_X1 has a stack node in each band, n0 between the A PMOS and B's PMOS and n1 between the two A NMOS. n0's Metal1 reaches within M1.b of the output's PMOS column, and n1 carries a contact and a plate beside the output's NMOS column, which runs down towards the VSS rail for it. With both nodes held, AOI21_X1's largest figure is the output's undershoot below ground when all three inputs fall together, because the NMOS let go before the series pull-up conducts while n0 starts below VDD. A1's NMOS, at the output end of the stack, is therefore 0.45 um wide against 0.57 um for A2's, which couples less of the inputs' fall into Y.
+
+| cell | largest terminal voltage without the mend (V) | with it (V) | where | forward bias at speed-up (V) | cost at the middle of the tables |
+|---|---|---|---|---|---|
+| NOR2_X1 | 1.650 | 1.562 | ff, 1.32 V, slow-down, Y to n1 | 0.550 to 0.503 | no area, 1.4 % more capacitance on B, at most 0.4 % more delay or slew |
+| AOI21_X1 | 1.647 | 1.588 | tt, 1.32 V, slow-down, Y to VNW | 0.637 to 0.628 | no area, 7.2 % less capacitance on A1, 10.3 % (A1) and 7.8 % (A2) more delay and 14 % more slew on the output's fall from A1 and A2, at most 1.1 % more on every other figure |
+
+Both cells' largest figures lie at 1.32 V. The plates alone hold AOI21_X1 at 1.602 V, over the specification's 1.6 V, and the narrower NMOS brings it to 1.588 V. The figures come from studies/stack_nodes (commit c766c8b, cores 4 and 5), which compares each cell with the same cell drawn without its mend at typ nominal.
+
 ## Steps written in klayout.db
 
 | step | why PDKMaster or flexcell does not do it |
@@ -120,6 +129,9 @@ NAND2_X1's stack node n1 carries a contact and a Metal1 plate that runs under th
 | nBuLay, the VSS-edge strip, the well overhangs and the well labels (chirb/draw.py) | flexcell has no isolated p-well and no second well bias. |
 | BIASTAP and ISOCAP (cells/BIASTAP, cells/ISOCAP) | flexcell's tie cells tie the wells to the rails; neither package has a cell with Metal2 bias straps or an NWell column that closes a ring over nBuLay. |
 | signal wiring on Metal1 (each cell's layout.py, or chirb/families.py for the inverters, buffers and tie cells) | flexcell's wiring assumes its own taps and sources and does not fit the redrawn columns. |
+| the output's wire under the input pins of NOR2_X1 and AOI21_X1, over a VSS contact moved to the bottom of the NMOS band (finish.lower_rail_contact in chirb/finish.py) | the output's NMOS and PMOS drains of flexcell's nor and and21nor lie in different columns, and in the redrawn cells the 0.70 um gap between the bands holds only the row of input pads. The wire therefore runs under the pads, over the VSS column's contact, which the finishing module otherwise centres in the band. |
+| contacts and Metal1 on the stack nodes of NOR2_X1 and AOI21_X1, and AOI21_X1's n0 wire under its VDD column (each cell's layout.py) | the plan of chirb/flexplan.py leaves a node that joins devices of one band only as uncontacted diffusion. AOI21_X1's n0 lies in two columns on either side of the VDD column, so its A PMOS are 0.88 um wide, which leaves the VDD column two contacts and room for the n0 wire below them. |
+| a short input pad grown towards its gate to M1.d (finish.input_pin) | B's pad in NOR2_X1 and AOI21_X1 reaches only from its contact to the next Metal2 track, 0.30 um along the gap's track, and flexcell draws no pads in the redrawn gap. |
 | the tie cells' gate contacts (chirb/families.py) | flexcell's one_x1 reaches the NMOS and PMOS halves of its gate column from two poly rows, which do not fit one above the other in the 0.70 um gap. The column is cut, and each half reaches its contact along a bar Gat.d from its own band, the contact's pad Gat.b beside the other half. |
 | DFFR_X1's columns and wiring (cells/DFFR_X1/layout.py) | flexcell 0.4.7 stops with "Not enough height for fitting one row" for its dff and dffnr cells at 3.36 um. The flip-flop's columns are listed in its script and placed by the same finishing module, which also cuts a gate column whose NMOS and PMOS halves carry the two clocks of a transmission gate, and places a gate that has a device in one band only (HALF in the other band's list). |
 | the LEF abstracts (chirb/lef.py) | they must describe the finished GDS, which flexcell never sees. |
