@@ -33,10 +33,11 @@ def build(path, t=None):
     floor = snap(t.metal1_width / 2 + space)
     drains = placed.contacts["Y"]
     middle, right = min(x for x, _ in drains), max(x for x, _ in drains)
-    vss_left, vss_right = (fn(x for x, _ in placed.contacts["VSS"]) for fn in (min, max))
+    vss_left, vss_right = (pick(x for x, _ in placed.contacts["VSS"]) for pick in (min, max))
 
-    # output: the NMOS column between A1 and B along a wire under B's pin, over the lowered VSS contact, and up
-    # the PMOS column on the right, which holds a Via1 on the last Metal2 track
+    # output: the NMOS column between A1 and B, widened towards the VSS column on its right, rises at that edge
+    # to a wire over the lowered VSS contact and on up the PMOS column on the right, which holds a Via1 on the last
+    # Metal2 track. Rising at the edge keeps the output's Metal1 from under most of B's pad.
     low = finish.lower_rail_contact(cell, placed, vss_right)
     wire = (snap(low + cap + space), snap(pad[0] - space))
     column = (snap(right - RULES["Cnt.a"] / 2), snap(max(tracks) + reach))
@@ -62,7 +63,7 @@ def build(path, t=None):
     # Each stack node carries Metal1 that reaches M1.b from the output's wiring, so that the output's edge pulls
     # the node back when the inputs push it past a rail: n1 left of the output's NMOS column, which reaches
     # down to the VSS rail for it, and n0 left of the output's PMOS column.
-    (stack, stack_y), = placed.contacts["n1"]
+    (_, stack_y), = placed.contacts["n1"]
     cell.box("Metal1", snap(vss_left + half + space), floor, snap(middle - half - space), snap(stack_y + cap))
     cell.box("Metal1", snap(ends[-1] - half), join[0], snap(column[0] - space), snap(max(y for _, y in n0) + cap))
 

@@ -51,7 +51,7 @@ def build(path, t=None):
     strip = finish.signal_strip(cell, placed.contacts["n1"][0][0], stack)
     cell.box("Metal1", strip.left, strip.bottom, snap(column[0] - space), strip.top)
 
-    # A left of its gate; B left of its gate, out to the Metal2 track on its right
+    # both pads left of their gates, B's out to the Metal2 track on its right
     finish.input_pin(cell, "A", gate1, -1, tracks)
     finish.input_pin(cell, "B", gate2, -1, tracks, track=min(x for x in tracks if x > gate2 - finish.PAD_OFFSET))
 
