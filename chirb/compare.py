@@ -92,18 +92,22 @@ def load_kit_cell(name, drive, netlists):
 
 # logic cells
 
-def arc_bench(cell, corner, arc, config, folder):
-    """Cin from a run at the fixed load, then one run at FO4 and the fixed load; the slowest side state of
-    each edge stands. Returns {"cin": pF, "fo4": pF, (edge, load index): (delay, slew, energy)}."""
+def arc_bench(cell, corner, arcs, config, folder):
+    """Cin from a run at the fixed load, then one run at FO4 and the fixed load, for every side state of the
+    arcs of one pin (one arc, or one for each side state of a select pin); the slowest side state of each
+    output edge stands. Returns {"cin": pF, "fo4": pF, (edge, load index): (delay, slew, energy)}."""
     slew = config["slews_ns"][SLEW_INDEX]
-    first = {}
-    for n, side in enumerate(arc.sides):
+    states = [(arc, side) for arc in arcs for side in arc.sides]
+    if not states or len({arc.pin for arc in arcs}) != 1:
+        raise CompareError(f"{cell.name}: the bench takes the arcs of one pin, not {[arc.label() for arc in arcs]}")
+    first = []
+    for n, (arc, side) in enumerate(states):
         values, _ = logic.timing_run(cell, corner, arc, side, slew, [FIXED_LOAD_PF], config, Path(folder) / f"cin_side{n}")
-        first[n] = sum(abs(values[f"charge_{into}_0"]) for into in ("rise", "fall")) / 2 / corner.vdd * 1e12
-    cin = max(first.values())
+        first.append(sum(abs(values[f"charge_{into}_0"]) for into in ("rise", "fall")) / 2 / corner.vdd * 1e12)
+    cin = max(first)
     loads = [FANOUT * cin, FIXED_LOAD_PF]
     found = {"cin": cin, "fo4": loads[0]}
-    for n, side in enumerate(arc.sides):
+    for n, (arc, side) in enumerate(states):
         run = Path(folder) / f"side{n}"
         values, windows = logic.timing_run(cell, corner, arc, side, slew, loads, config, run)
         keep_slowest(found, logic.run_figures(values, windows, corner, arc, loads, run))
@@ -120,8 +124,11 @@ def keep_slowest(found, figures):
 
 def logic_figures(cell, corner, config, folder, pool):
     """Future-backed figures of every arc and the leakage of one cell at one corner."""
-    arcs = {arc.pin: pool.submit(arc_bench, cell, corner, arc, config, Path(folder) / f"{cell.name}_{arc.pin}")
-            for arc in logic.arcs(cell)}
+    by_pin = {}
+    for arc in logic.arcs(cell):
+        by_pin.setdefault(arc.pin, []).append(arc)
+    arcs = {pin: pool.submit(arc_bench, cell, corner, found, config, Path(folder) / f"{cell.name}_{pin}")
+            for pin, found in by_pin.items()}
     leakage = logic.characterise_leakage(cell, corner, folder, pool)
     return arcs, leakage
 

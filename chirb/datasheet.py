@@ -93,15 +93,17 @@ def cell_figures(name, libs):
                 kind = liberty.timing_type(timing)
                 if kind not in ("combinational", "rising_edge"):
                     continue
-                related = str(timing["related_pin"]).strip('"')
+                related, when = str(timing["related_pin"]).strip('"'), liberty.timing_when(timing)
+                # a select pin has an arc for each side state, named here with its condition
+                arc = f"{related} when {when}" if when else related
                 for table in ("cell_rise", "cell_fall"):
                     try:
-                        slews, loads, values = liberty.timing_table(library, name, pin_name, related, table, kind)
+                        slews, loads, values = liberty.timing_table(library, name, pin_name, related, table, kind, when)
                     except (KeyError, ValueError, TypeError) as error:
-                        raise DatasheetError(f"{path}: {name} {related} to {pin_name} {table}: {error}") from None
+                        raise DatasheetError(f"{path}: {name} {arc} to {pin_name} {table}: {error}") from None
                     if len(slews) <= MIDDLE or len(values) != len(slews) or any(len(row) != len(loads) for row in values):
-                        raise DatasheetError(f"{path}: {name} {related} to {pin_name} {table} is not a full table")
-                    figures["arcs"].setdefault((related, pin_name, table), {})[point] = (slews, loads, values)
+                        raise DatasheetError(f"{path}: {name} {arc} to {pin_name} {table} is not a full table")
+                    figures["arcs"].setdefault((arc, pin_name, table), {})[point] = (slews, loads, values)
         for pg in group.get_groups("pg_pin"):
             pins.append((str(pg.args[0]).strip('"'), str(pg["pg_type"]), None))
         if point == POINTS[0]:

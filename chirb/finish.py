@@ -24,6 +24,18 @@ HALF = "~"
 NMOS_MARGIN = RULES["Act.b"] / 2
 PMOS_MARGIN = max(RULES["Act.b"] / 2, RULES["pSD.c"])
 
+# halves of a gate, a Metal1 wire of least width and a contact's poly pad, and a Via1 with its Metal1
+# end caps along y (VIA_CAP) and its sides (VIA_SIDE)
+HALF_GATE = RULES["Gat.a"] / 2
+HALF_WIRE = RULES["M1.a"] / 2
+CONTACT_PAD = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+VIA_SIDE = RULES["V1.a"] / 2 + RULES["V1.c"]
+VIA_CAP = RULES["V1.a"] / 2 + RULES["V1.c1"]
+# Metal1 area (M1.d), in um2
+METAL1_AREA = 0.09
+# the bottom poly line under the NMOS band, half of Gat.b from the cell edge for a flipped neighbour's line
+LINE = (snap(RULES["Gat.b"] / 2), snap(RULES["Gat.b"] / 2 + RULES["Gat.a"]))
+
 
 @dataclasses.dataclass
 class Placed:

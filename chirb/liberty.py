@@ -22,13 +22,14 @@ def _table_1d(kind, template, index, values, indent):
             f"{indent}  values (\"{_row(values)}\");\n{indent}}}\n")
 
 
-def _when(levels):
+def condition(levels):
+    """Input levels as a Liberty when, such as "A0 & !A1"."""
     return " & ".join(pin if level else f"!{pin}" for pin, level in levels.items())
 
 
 def _leakage(levels, watts, indent):
     """One leakage_power group; a cell without inputs, such as a tie cell, has one state and no condition."""
-    when = f'{indent}  when : "{_when(levels)}";\n' if levels else ""
+    when = f'{indent}  when : "{condition(levels)}";\n' if levels else ""
     return f"{indent}leakage_power () {{\n{when}{indent}  value : {watts:.5g};\n{indent}}}\n"
 
 
@@ -47,9 +48,14 @@ def cell_text(cell, arcs, states, config):
     for (levels, _), watts in zip(states, leak):
         out.append(_leakage(levels, watts, "    "))
     out.append(_pg_pins(cell.ports, "    "))
-    by_pin = {arc.pin: tables for arc, tables in arcs.items()}
+    # a pin with an arc for each side state takes the largest capacitance over them
+    by_pin = {}
+    for arc, tables in arcs.items():
+        found = by_pin.setdefault(arc.pin, {})
+        for edge, value in tables.capacitance.items():
+            found[edge] = max(found.get(edge, value), value)
     for pin in cell.inputs:
-        caps = by_pin[pin].capacitance
+        caps = by_pin[pin]
         out.append(f"    pin ({pin}) {{\n      direction : input;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
                    f"      capacitance : {(caps['rise'] + caps['fall']) / 2:.5g};\n"
                    f"      rise_capacitance : {caps['rise']:.5g};\n      fall_capacitance : {caps['fall']:.5g};\n    }}\n")
@@ -59,13 +65,14 @@ def cell_text(cell, arcs, states, config):
         for arc, tables in arcs.items():
             if arc.output != output:
                 continue
-            out.append(f"      timing () {{\n        related_pin : \"{arc.pin}\";\n        timing_sense : {arc.sense};\n"
+            when = f"        when : \"{arc.when()}\";\n" if arc.conditional else ""
+            out.append(f"      timing () {{\n        related_pin : \"{arc.pin}\";\n{when}        timing_sense : {arc.sense};\n"
                        "        timing_type : combinational;\n")
             for kind, source in (("cell_rise", tables.delay["rise"]), ("rise_transition", tables.slew["rise"]),
                                  ("cell_fall", tables.delay["fall"]), ("fall_transition", tables.slew["fall"])):
                 out.append(_table(kind, "delay_5x5", slews, loads, source, "        "))
             out.append("      }\n")
-            out.append(f"      internal_power () {{\n        related_pin : \"{arc.pin}\";\n")
+            out.append(f"      internal_power () {{\n        related_pin : \"{arc.pin}\";\n{when}")
             for kind, source in (("rise_power", tables.energy["rise"]), ("fall_power", tables.energy["fall"])):
                 out.append(_table(kind, "energy_5x5", slews, loads, source, "        "))
             out.append("      }\n")
@@ -219,12 +226,19 @@ def timing_type(timing):
     return str(timing["timing_type"] or "combinational")
 
 
-def timing_table(library, cell, pin, related, kind, of_type=None):
+def timing_when(timing):
+    """The when of a timing group without its quotes, "" where it has none."""
+    return str(timing["when"] or "").strip('"')
+
+
+def timing_table(library, cell, pin, related, kind, of_type=None, when=""):
     """(index_1, index_2, values) of one table of the arc related -> pin, as lists of floats; with of_type,
-    of the timing group of that timing_type. A table of one index has index_2 [] and one row."""
+    of the timing group of that timing_type, and with when, of the group of that condition (by default the
+    group that has none). A table of one index has index_2 [] and one row."""
     group = library.get_group("cell", cell).get_group("pin", pin)
     for timing in group.get_groups("timing"):
-        if str(timing["related_pin"]).strip('"') == related and of_type in (None, timing_type(timing)):
+        if (str(timing["related_pin"]).strip('"') == related and of_type in (None, timing_type(timing))
+                and timing_when(timing) == when):
             found = timing.get_groups(kind)
             if not found:
                 continue
@@ -232,7 +246,7 @@ def timing_table(library, cell, pin, related, kind, of_type=None):
             second = table["index_2"]
             return (numbers(table["index_1"][0]), numbers(second[0]) if second else [],
                     [numbers(row) for row in table["values"]])
-    raise KeyError(f"no {kind} of {related} to {pin} in {cell}")
+    raise KeyError(f"no {kind} of {related} to {pin}{f' when {when}' if when else ''} in {cell}")
 
 
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")

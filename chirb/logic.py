@@ -5,6 +5,7 @@ import itertools
 import re
 from pathlib import Path
 
+from .liberty import condition
 from .runs import (CharacteriseError, Tables, at_rail, header, instance, options_line, simulate, step_cap,
                    stretched, supplies)
 
@@ -15,6 +16,19 @@ class Arc:
     output: str
     sense: str        # positive_unate or negative_unate
     sides: tuple      # each a tuple of (pin, level) for the other inputs
+    conditional: bool = False   # an arc of one side state, written with that state as its when
+
+    def when(self):
+        """The side state of a conditional arc as a Liberty condition, such as "A0 & !A1"; "" for any other."""
+        if not self.conditional:
+            return ""
+        if len(self.sides) != 1:
+            raise CharacteriseError(f"{self.pin} to {self.output}: a conditional arc holds one side state, not {len(self.sides)}")
+        return condition(dict(self.sides[0]))
+
+    def label(self):
+        """A name for the arc's run folders: the pin, and the side state's levels where it is conditional."""
+        return self.pin + "".join(f"_{pin}{level}" for pin, level in self.sides[0]) if self.when() else self.pin
 
 
 def evaluate(function, levels):
@@ -29,24 +43,29 @@ def evaluate(function, levels):
 
 
 def arcs(cell):
-    """Each input's arc to the output, with every side state of the other inputs that lets it through."""
+    """Each input's arc to the output, with every side state of the other inputs that lets it through.
+
+    An input that moves the output one way under some side states and the other way under others, such
+    as a multiplexer's select, has one conditional arc for each side state that lets it through, each with
+    its own sense, so that every table holds the delay of exactly the state that its when names.
+    """
     if len(cell.outputs) != 1:
         raise CharacteriseError(f"{cell.name}: only cells with one output are characterised")
     found = []
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
-        sides, senses = [], set()
+        senses = {}
         for values in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, values))
             low, high = evaluate(cell.function, side | {pin: 0}), evaluate(cell.function, side | {pin: 1})
             if low != high:
-                sides.append(tuple(side.items()))
-                senses.add("positive_unate" if high else "negative_unate")
+                senses[tuple(side.items())] = "positive_unate" if high else "negative_unate"
         if not senses:
             continue
-        if len(senses) != 1:
-            raise CharacteriseError(f"{cell.name}: {pin} is not unate in {cell.function}")
-        found.append(Arc(pin, cell.outputs[0], senses.pop(), tuple(sides)))
+        if len(set(senses.values())) == 1:
+            found.append(Arc(pin, cell.outputs[0], next(iter(senses.values())), tuple(senses)))
+        else:
+            found += [Arc(pin, cell.outputs[0], sense, (side,), True) for side, sense in senses.items()]
     return found
 
 
@@ -61,7 +80,8 @@ def timing_deck(cell, corner, arc, side, slew, loads, config, stretch=1):
     hold = stretch * (config["hold_ns"] + config["hold_ns_per_pf"] * max(loads) / cell.drive) + ramp
     start, back = hold, 2 * hold + ramp
     stop = back + ramp + hold
-    lines = [f"* {cell.name} {arc.pin} to {arc.output}, slew {slew:g} ns, corner {corner.name}\n", header(corner),
+    when = f" when {arc.when()}" if arc.conditional else ""
+    lines = [f"* {cell.name} {arc.pin} to {arc.output}{when}, slew {slew:g} ns, corner {corner.name}\n", header(corner),
              f".include {cell.netlist}\n",
              f"vin in 0 dc 0 pwl(0 0 {start:g}n 0 {start + ramp:g}n {vdd:g} {back:g}n {vdd:g} {back + ramp:g}n 0)\n"]
     for pin, level in side:
@@ -171,7 +191,7 @@ def submit_arc(cell, corner, arc, config, out, pool):
     jobs = {}
     for s, slew in enumerate(config["slews_ns"]):
         for n, side in enumerate(arc.sides):
-            folder = Path(out) / f"{cell.name}_{arc.pin}_side{n}_slew{s}"
+            folder = Path(out) / f"{cell.name}_{arc.label()}_side{n}_slew{s}"
             jobs[s, n] = (pool.submit(timing_run, cell, corner, arc, side, slew, loads, config, folder), folder)
     return jobs
 

@@ -35,13 +35,23 @@ def module(name, library, source):
             if kind in ("combinational", "rising_edge", "clear", "preset"):
                 # a clear moves each output one way only, so its path has the one delay of that edge
                 delays = [middle(table) for edge in ("cell_rise", "cell_fall") for table in timing.get_groups(edge)]
-                paths.append(f"    ({related} => {output}) = ({', '.join(f'{delay:.4f}' for delay in delays)});\n")
+                when = condition(liberty.timing_when(timing), source, name)
+                paths.append(f"    {when}({related} => {output}) = ({', '.join(f'{delay:.4f}' for delay in delays)});\n")
             else:
                 for edge in ("rise", "fall"):
                     for table in timing.get_groups(f"{edge}_constraint"):
                         checks[kind, output, related, edge] = middle(table)
     specify = "  specify\n" + "".join(paths) + "".join(timing_checks(checks)) + "  endspecify\n" if paths else ""
     return body[1].rstrip() + "\n" + specify + "endmodule\n"
+
+
+def condition(when, source, name):
+    """A Liberty when of pins, ! and & as the if of a state-dependent path, "" for a group without one."""
+    if not when:
+        return ""
+    if not re.fullmatch(r"!?\w+(\s*&\s*!?\w+)*", when):
+        raise VerilogError(f"{source}: {name} has a when {when!r} that is not a product of pin levels")
+    return f"if ({when}) "
 
 
 def middle(table):

@@ -1,10 +1,11 @@
 import concurrent.futures
+import dataclasses
 import math
 from pathlib import Path
 
 import pytest
 
-from chirb import liberty, logic, runs
+from chirb import liberty, logic, runs, verilog
 from chirb.logic import Arc
 from chirb.runs import Cell, CharacteriseError, Corner
 
@@ -190,3 +191,99 @@ def test_constant_function_ignores_no_pin():
     assert logic.evaluate("1", {}) is True and logic.evaluate("0", {}) is False
     with pytest.raises(CharacteriseError, match="names a pin"):
         logic.evaluate("Y", {})
+
+
+# select pins: a conditional arc of each side state
+
+MUX = "(!S & A0) | (S & A1)"
+
+
+def mux(name):
+    return Cell(name, ("A0", "A1", "S", "X", "VDD", "VSS", "VNW", "VPW"), ("A0", "A1", "S"), ("X",), MUX, 1.0, 1.0, CASES)
+
+
+def by_label(found):
+    return {arc.label(): (arc, tables) for arc, tables in found.items()}
+
+
+def test_select_pin_has_an_arc_of_each_sense():
+    found = {arc.label(): arc for arc in logic.arcs(mux("SWMUX"))}
+    assert sorted(found) == ["A0", "A1", "S_A00_A11", "S_A01_A10"]
+    assert [found[pin].sense for pin in ("A0", "A1")] == ["positive_unate", "positive_unate"]
+    assert [len(found[pin].sides) for pin in ("A0", "A1")] == [2, 2]
+    assert (found["S_A00_A11"].when(), found["S_A00_A11"].sense) == ("!A0 & A1", "positive_unate")
+    assert (found["S_A01_A10"].when(), found["S_A01_A10"].sense) == ("A0 & !A1", "negative_unate")
+    xor = Cell("XOR", ("A", "B", "Y"), ("A", "B"), ("Y",), "A ^ B", 1.0, 1.0, CASES)
+    assert {(arc.pin, arc.when(), arc.sense) for arc in logic.arcs(xor)} == {
+        ("A", "!B", "positive_unate"), ("A", "B", "negative_unate"), ("B", "!A", "positive_unate"), ("B", "A", "negative_unate")}
+
+
+def test_conditional_arc_of_several_side_states_fails():
+    arc = Arc("S", "X", "positive_unate", ((("A0", 0),), (("A0", 1),)), True)
+    with pytest.raises(CharacteriseError, match="a conditional arc holds one side state, not 2"):
+        arc.when()
+
+
+@pytest.fixture(scope="module", params=[("SWMUX", 10e3, 20e3), ("SWMUX2", 20e3, 10e3)], ids=["A1_high_fast", "A1_low_fast"])
+def switched_mux(request, tmp_path_factory):
+    name, with_a1_high, with_a1_low = request.param
+    folder = tmp_path_factory.mktemp(name)
+    one = mux(name)
+    found = run(folder, one)
+    path = folder / "mux.lib"
+    path.write_text(liberty.library(TYP, config(), {name: (one, found, [({"A0": 0, "A1": 0, "S": 0}, 1e-12)])}, []))
+    return one, found, liberty.read(path), {"A0 rise": max(with_a1_high, with_a1_low), "S rise when A0 & !A1": with_a1_low}
+
+
+def test_each_side_state_of_a_select_pin_has_its_own_table(switched_mux):
+    one, found, library, ohms = switched_mux
+    tau = lambda resistance: math.log(2) * resistance * LOADS[2] * 1e-3
+    tables = {label: tables for label, (_, tables) in by_label(found).items()}
+    # S rising with A0 low and A1 high lets X rise through A1's 30 k, S falling lets it fall through A0's 5 k
+    assert tables["S_A00_A11"].delay["rise"][0][2] == pytest.approx(tau(30e3), rel=0.03)
+    assert tables["S_A00_A11"].delay["fall"][0][2] == pytest.approx(tau(5e3), rel=0.03)
+    # with A0 high and A1 low, S falling lets X rise through A0's resistor for A1 low, S rising lets it fall through 15 k
+    assert tables["S_A01_A10"].delay["rise"][0][2] == pytest.approx(tau(ohms["S rise when A0 & !A1"]), rel=0.03)
+    assert tables["S_A01_A10"].delay["fall"][0][2] == pytest.approx(tau(15e3), rel=0.03)
+    # A0's one arc holds the slower of its two side states
+    assert tables["A0"].delay["rise"][0][2] == pytest.approx(tau(ohms["A0 rise"]), rel=0.03)
+
+    for when, sense, resistance in (("!A0 & A1", "positive_unate", 30e3), ("A0 & !A1", "negative_unate", 15e3)):
+        timing, = [group for group in library.get_group("cell", one.name).get_group("pin", "X").get_groups("timing")
+                   if str(group["related_pin"]).strip('"') == "S" and liberty.timing_when(group) == when]
+        assert str(timing["timing_sense"]) == sense
+        edge = "cell_rise" if sense == "positive_unate" else "cell_fall"
+        rows = liberty.timing_table(library, one.name, "X", "S", edge, when=when)[2]
+        assert rows[0][2] == pytest.approx(tau(resistance), rel=0.03)
+    powers = library.get_group("cell", one.name).get_group("pin", "X").get_groups("internal_power")
+    assert sorted(liberty.timing_when(group) for group in powers if str(group["related_pin"]).strip('"') == "S") == ["!A0 & A1", "A0 & !A1"]
+    caps = library.get_group("cell", one.name).get_group("pin", "S")
+    assert float(caps["capacitance"]) == pytest.approx(0.005, rel=0.03)
+
+
+def test_missing_condition_of_a_select_pin_fails(switched_mux):
+    one, _, library, _ = switched_mux
+    with pytest.raises(KeyError, match="no cell_rise of S to X in"):
+        liberty.timing_table(library, one.name, "X", "S", "cell_rise")
+    with pytest.raises(KeyError, match="no cell_rise of S to X when A0 & A1 in"):
+        liberty.timing_table(library, one.name, "X", "S", "cell_rise", when="A0 & A1")
+
+
+def test_select_pin_paths_take_their_conditions(switched_mux, tmp_path):
+    one, found, _, _ = switched_mux
+    renamed = dataclasses.replace(one, name="MUX2_X1")
+    path = tmp_path / "mux.lib"
+    path.write_text(liberty.library(TYP, config(), {"MUX2_X1": (renamed, found, [({"A0": 0, "A1": 0, "S": 0}, 1e-12)])}, []))
+    text = verilog.module("MUX2_X1", liberty.read(path), path.name)
+    for label, when in (("S_A00_A11", "!A0 & A1"), ("S_A01_A10", "A0 & !A1")):
+        tables = by_label(found)[label][1]
+        rise, fall = (tables.delay[edge][2][2] for edge in ("rise", "fall"))
+        assert f"    if ({when}) (S => X) = ({rise:.4f}, {fall:.4f});" in text
+    assert "    (A0 => X) = (" in text and "if (" not in text.split("(A0 => X)")[0].splitlines()[-1]
+
+
+@pytest.mark.parametrize("when", ["A0 | A1", "A0 &", "(A0 & A1)", "A0 * !A1"])
+def test_garbled_condition_fails(when):
+    with pytest.raises(verilog.VerilogError, match="not a product of pin levels"):
+        verilog.condition(when, "mux.lib", "MUX2_X1")
+    assert verilog.condition("", "mux.lib", "MUX2_X1") == ""

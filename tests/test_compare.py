@@ -30,7 +30,7 @@ def test_fo4_delay_matches_liberty(tmp_path):
     assert netlist.is_file(), f"{netlist} is missing; run make extract"
     cell = runs.load_cell("INV_X1", netlist.parent)
     arc, = logic.arcs(cell)
-    found = compare.arc_bench(cell, corner, arc, config, tmp_path / "inv")
+    found = compare.arc_bench(cell, corner, [arc], config, tmp_path / "inv")
     library = liberty.read(ROOT / "lib" / f"chirb_{corner.name}.lib")
     slew = config["slews_ns"][compare.SLEW_INDEX]
     expected = {}

@@ -2,7 +2,7 @@ import sys
 
 from chirb import draw, finish, flexplan, template
 from chirb.draw import snap
-from chirb.finish import HALF
+from chirb.finish import CONTACT_PAD, HALF, HALF_GATE, HALF_WIRE, LINE, METAL1_AREA, VIA_CAP, VIA_SIDE
 from chirb.kit import RULES
 
 NAME = "DFFR_X1"
@@ -59,16 +59,7 @@ def gates_of(text):
     return [word for run in text.split("|") for k, word in enumerate(run.split()) if k % 2]
 
 
-HALF_GATE = RULES["Gat.a"] / 2
-HALF_WIRE = RULES["M1.a"] / 2
 CAP = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
-CONTACT_PAD = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
-VIA_SIDE = RULES["V1.a"] / 2 + RULES["V1.c"]
-VIA_CAP = RULES["V1.a"] / 2 + RULES["V1.c1"]
-# Metal1 area (M1.d), in um2
-METAL1_AREA = 0.09
-# the bottom poly line, half of Gat.b from the cell edge for a flipped neighbour's line
-LINE = (snap(RULES["Gat.b"] / 2), snap(RULES["Gat.b"] / 2 + RULES["Gat.a"]))
 
 # rows of the gap
 LOW = 1.375

@@ -70,12 +70,12 @@ def main(argv=None):
                 for arc in logic.arcs(cell):
                     for n, side in enumerate(arc.sides):
                         for s, slew in enumerate(fine["slews_ns"]):
-                            point = (corner.name, name, arc.pin, n, s)
+                            point = (corner.name, name, arc.label(), n, s)
                             settings = {"fine": fine} | {
                                 label: production if values is None else fine | dict(zip(runs.STEP_KEYS, values))
                                 for label, values in candidates.items()}
                             for label, config in settings.items():
-                                folder = Path(args.out) / corner.name / f"{name}_{arc.pin}_side{n}_slew{s}_{label}"
+                                folder = Path(args.out) / corner.name / f"{name}_{arc.label()}_side{n}_slew{s}_{label}"
                                 jobs[point, label] = pool.submit(measured, cell, corner, arc, side, slew, config, folder, args.lightest)
         results = {key: future.result() for key, future in jobs.items()}
     points = sorted({point for point, _ in results})
