@@ -105,8 +105,8 @@ The third reading studied the bias rows on the klayout-pex chain and the extract
      - a trim domain moves both wells: speed-up VPW +0.3 V with VNW at VDD - 0.3 V, slow-down VPW -0.05 V with VNW at VDD + 0.05 V
      - the locked corners carry both wells at each bias point, and the sign-off's arcs check simulates each of the six Liberty files at its own wells; the sign-off's bias_sweep bench (chirb/benches/bias_sweep.py) steps the trim path with VNW = VDD - VPW at typ and slow and reports the smaller edge's range; ``test_bias_sweep.py::test_the_trim_path_moves_both_wells`` and ``test_the_deck_sets_both_wells_at_every_point`` hold the deck to it; ``test_liberty.py::test_delay_falls_from_slowdown_to_speedup`` holds both edges of every logic cell at every table point in the order slow-down, nominal, speed-up
    * - 17
-     - slow-down reverse bias of 0.05 V; the bias_stress bench runs the slow, typical and fast models at 1.08, 1.20 and 1.32 V against every bias point; NAND2_X1's stack node is mended in its circuit
-     - the sign-off's bias_stress bench (chirb/benches/bias_stress.py), with ``test_bias_stress.py::test_every_process_and_supply_meets_every_published_point``, ``test_every_process_runs_its_own_models_at_its_own_temperature`` (each deck read back for its model section and temperature) and ``test_just_under_the_limit_passes_and_just_over_fails`` (1.599 and 1.601 V); with the mended NAND2_X1 and the redrawn DFFR_X1 the bench finds at most 1.536 V (NAND2_X1, ff, 1.32 V, slow-down) and DFFR_X1 at 1.476 V, so the row is met
+     - slow-down reverse bias of 0.05 V; the bias_stress bench runs the slow, typical and fast models at 1.08, 1.20 and 1.32 V against every bias point; NAND2_X1's stack node is mended in its circuit, and MUX2_X1's stack nodes are joined
+     - the sign-off's bias_stress bench (chirb/benches/bias_stress.py), with ``test_bias_stress.py::test_every_process_and_supply_meets_every_published_point``, ``test_every_process_runs_its_own_models_at_its_own_temperature`` (each deck read back for its model section and temperature) and ``test_just_under_the_limit_passes_and_just_over_fails`` (1.599 and 1.601 V); with the mended NAND2_X1 and the redrawn DFFR_X1 the bench finds at most 1.536 V (NAND2_X1, ff, 1.32 V, slow-down) and DFFR_X1 at 1.476 V, so the row is met; MUX2_X1, whose stack nodes are joined into inverters and transmission gates, gives 1.539 V (ss, 1.32 V, slow-down) when the bench is run on it alone (studies/mux_stress)
    * - 18
      - DFFR_X1 with D buffered, clock drivers sized for their wiring, Q and QN buffered, and a slave keeper with no floating node
      - ``test_dffr_robustness.py::test_pulse_on_d_beyond_a_rail_leaves_q`` pulses D below ground and above VDD while the master is closed and ``test_reset_with_clk_high_keeps_every_device_within_the_limit`` drops RESET_B with CLK high, both on the extracted netlist (the earlier circuit failed all three: Q flipped for D at -0.9 V and at 2.1 V, and 1.669 V from s1 to sn9); the bias_stress bench over every process, supply and bias point; reports/kit_comparison.md sets D's capacitance, CLK to Q, setup and hold against sg13g2_dfrbp_1 on one definition

@@ -87,6 +87,17 @@ def test_kit_pins_and_function():
         compare.kit_function("sg13g2_none_1")
 
 
+def test_kit_mux_select_has_an_arc_of_each_sense_and_the_bench_takes_one_pin():
+    function = compare.kit_function("sg13g2_mux2_1")
+    kit = runs.Cell("sg13g2_mux2_1", (), ("A0", "A1", "S"), ("X",), function, 1, 1, None)
+    arcs = logic.arcs(kit)
+    assert sorted((arc.when(), arc.sense) for arc in arcs if arc.pin == "S") == [
+        ("!A0 & A1", "positive_unate"), ("A0 & !A1", "negative_unate")]
+    for wrong in ([arc for arc in arcs if arc.pin in ("A0", "A1")], []):
+        with pytest.raises(compare.CompareError, match="the bench takes the arcs of one pin"):
+            compare.arc_bench(kit, None, wrong, runs.settings(), "/nonexistent")
+
+
 def test_pin_map_keeps_same_names_and_pairs_the_rest():
     own = runs.Cell("DFFR_X1", (), ("D", "CLK", "RESET_B"), ("Q", "QN"), "", 1, 1, None)
     kit = runs.Cell("sg13g2_dfrbp_1", (), ("CLK", "D", "RESET_B"), ("Q", "Q_N"), "", 1, 1, None)

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from chirb import compare, datasheet
+from chirb import compare, datasheet, liberty, logic, runs
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -96,3 +96,28 @@ def test_tie_cell_is_described_by_its_constant(lib_folder):
     assert datasheet.describe("TIEHI", figures).startswith("Tie cell. Y = 1, driven from VDD through a transistor")
     figures = datasheet.cell_figures("TIELO", datasheet.libraries(lib_folder))
     assert datasheet.describe("TIELO", figures).startswith("Tie cell. Y = 0, driven from VSS through a transistor")
+
+
+def test_select_pin_shows_each_side_state_as_its_own_arc(lib_folder):
+    cell = runs.Cell("MUX2_X1", ("A0", "A1", "S", "X", "VDD", "VSS", "VNW", "VPW"), ("A0", "A1", "S"), ("X",),
+                     "(!S & A0) | (S & A1)", 1.0, 17.74, None)
+    config = runs.settings()
+
+    def tables(ns):
+        grid = [[ns] * 5 for _ in range(5)]
+        return runs.Tables({"rise": grid, "fall": grid}, {"rise": grid, "fall": grid}, {"rise": grid, "fall": grid},
+                           {"rise": 0.002, "fall": 0.002})
+
+    # unequal delays, the second side state of S the slower, so that a merged or swapped arc shows
+    arcs = {arc: tables({"A0": 0.21, "A1": 0.22, "S_A00_A11": 0.23, "S_A01_A10": 0.24}[arc.label()]) for arc in logic.arcs(cell)}
+    text = liberty.cell_text(cell, arcs, [({"A0": 0, "A1": 0, "S": 0}, 1e-12)], config)
+    for point in compare.POINTS:
+        path = lib_folder / f"chirb_{point}.lib"
+        body = path.read_text()
+        path.write_text(body[:body.rindex("}")] + text + "}\n")
+    figures = datasheet.cell_figures("MUX2_X1", datasheet.libraries(lib_folder))
+    middle = {key: by_point[compare.POINTS[0]][2][2][2] for key, by_point in figures["arcs"].items()}
+    assert middle == {("A0", "X", "cell_rise"): 0.21, ("A0", "X", "cell_fall"): 0.21, ("A1", "X", "cell_rise"): 0.22,
+                      ("A1", "X", "cell_fall"): 0.22, ("S when !A0 & A1", "X", "cell_rise"): 0.23,
+                      ("S when !A0 & A1", "X", "cell_fall"): 0.23, ("S when A0 & !A1", "X", "cell_rise"): 0.24,
+                      ("S when A0 & !A1", "X", "cell_fall"): 0.24}

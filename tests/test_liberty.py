@@ -14,20 +14,22 @@ def library(corner):
     return liberty.read(ROOT / "lib" / f"chirb_{corner}.lib")
 
 
-def out_of_order(base, name, pin, kind):
+def out_of_order(base, name, pin, kind, output="Y", when=""):
     """Table points (slew index, load index, slow-down, nominal, speed-up) where the delay does not fall with the bias."""
-    tables = [liberty.timing_table(library(f"{base}_{bias}"), name, "Y", pin, kind)[2] for bias in BIAS_ORDER]
+    tables = [liberty.timing_table(library(f"{base}_{bias}"), name, output, pin, kind, when=when)[2] for bias in BIAS_ORDER]
     points = [(s, k, *(table[s][k] for table in tables)) for s in range(5) for k in range(5)]
     return [point for point in points if not point[2] > point[3] > point[4]]
 
 
 # a trim domain moves both wells, so both edges of every logic cell fall from slow-down to speed-up
 @pytest.mark.parametrize("base", BASES)
-@pytest.mark.parametrize("name, pin", [("INV_X1", "A"), ("INV_X2", "A"), ("INV_X4", "A"), ("NAND2_X1", "A1"), ("NAND2_X1", "A2"),
-                                       ("BUF_X2", "A"), ("CLKBUF_X4", "A")])
+@pytest.mark.parametrize("name, pin, output, when", [
+    ("INV_X1", "A", "Y", ""), ("INV_X2", "A", "Y", ""), ("INV_X4", "A", "Y", ""), ("NAND2_X1", "A1", "Y", ""),
+    ("NAND2_X1", "A2", "Y", ""), ("BUF_X2", "A", "Y", ""), ("CLKBUF_X4", "A", "Y", ""), ("MUX2_X1", "A0", "X", ""),
+    ("MUX2_X1", "A1", "X", ""), ("MUX2_X1", "S", "X", "!A0 & A1"), ("MUX2_X1", "S", "X", "A0 & !A1")])
 @pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
-def test_delay_falls_from_slowdown_to_speedup(base, name, pin, kind):
-    assert out_of_order(base, name, pin, kind) == []
+def test_delay_falls_from_slowdown_to_speedup(base, name, pin, output, when, kind):
+    assert out_of_order(base, name, pin, kind, output, when) == []
 
 
 def test_order_check_finds_a_swapped_file(monkeypatch):
@@ -40,13 +42,17 @@ def test_order_check_finds_a_swapped_file(monkeypatch):
 def test_specify_delays_come_from_the_typical_nominal_tables():
     text = (ROOT / "verilog" / "chirb.v").read_text()
     nominal = library("typ_1p20V_25C_nominal")
-    for name, pins in {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "BUF_X2": ["A"],
-                       "CLKBUF_X4": ["A"]}.items():
+    arcs = {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "BUF_X2": ["A"], "CLKBUF_X4": ["A"]}
+    arcs = {name: [(pin, "Y", "") for pin in pins] for name, pins in arcs.items()}
+    arcs["MUX2_X1"] = [("A0", "X", ""), ("A1", "X", ""), ("S", "X", "!A0 & A1"), ("S", "X", "A0 & !A1")]
+    for name, found in arcs.items():
         module = re.search(rf"module {name} .*?endmodule", text, re.S)[0]
-        for pin in pins:
-            rise, fall = map(float, re.search(rf"\({pin} => Y\) = \(([^,]+), ([^)]+)\);", module).groups())
+        for pin, output, when in found:
+            condition = rf"if \({re.escape(when)}\) " if when else ""
+            rise, fall = map(float, re.search(rf"    {condition}\({pin} => {output}\) = \(([^,]+), ([^)]+)\);", module).groups())
             for kind, stated in (("cell_rise", rise), ("cell_fall", fall)):
-                assert stated == pytest.approx(liberty.timing_table(nominal, name, "Y", pin, kind)[2][2][2], abs=1e-4)
+                expected = liberty.timing_table(nominal, name, output, pin, kind, when=when)[2][2][2]
+                assert stated == pytest.approx(expected, abs=1e-4)
 
 
 # the wells move a gate's capacitance through the channel charge alone: under 1 % between the bias points
@@ -60,7 +66,7 @@ def test_pin_capacitance_holds_across_bias(base, bias):
     nominal = liberty.pin_capacitances(library(f"{base}_nominal"), f"{base}_nominal")
     other = liberty.pin_capacitances(library(f"{base}_{bias}"), f"{base}_{bias}")
     pins = {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "BUF_X2": ["A"], "CLKBUF_X4": ["A"],
-            "DFFR_X1": ["D", "CLK", "RESET_B"]}
+            "MUX2_X1": ["A0", "A1", "S"], "DFFR_X1": ["D", "CLK", "RESET_B"]}
     assert set(nominal) == {(name, pin) for name, names in pins.items() for pin in names}
     assert liberty.capacitance_spread(nominal, other, BIAS_CAPACITANCE_PCT) == []
 

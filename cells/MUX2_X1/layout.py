@@ -10,7 +10,7 @@ from chirb.kit import RULES
 NETS = {"i0": "A0", "i1": "A1", "cmd": "S", "cmd_n": "sn", "q": "X", "_q_n": "xn", "_net0": "a0n", "_net1": "a0n",
         "_net2": "a1n", "_net3": "a1n", "vss": "VSS", "vdd": "VDD", HALF: HALF}
 # NMOS and PMOS width of each gate after the pass gates are split; a HALF band takes the width of
-# the diffusion that runs under it
+# the diffusion that runs under it. The first stage is narrowed so that the gap holds three Metal1 rows.
 WIDTHS = [
     (0.45, 0.70),   # select inverter
     (0.45, 0.70),   # A0
@@ -30,8 +30,8 @@ MIDDLE = 1.68
 HIGH = 2.10
 # the sn contact, Cnt.e above the first stage's NMOS diffusion
 SN_CONTACT = 1.37
-# S's contact on A0's PMOS pass gate above the top row and right of the gate, Gat.b clear of A0's gate and pad; A1's contact left of its gate, Cnt.e
-# clear of the output inverter's wider PMOS diffusion
+# S's contact on the PMOS of A0's transmission gate sits above the top row and right of the gate, Gat.b clear
+# of A0's gate and pad. A1's contact sits left of its gate, Cnt.e clear of the output inverter's wider PMOS.
 S_CONTACT = 2.15
 S_OFFSET = 0.035
 A0_OFFSET = 0.05
@@ -105,8 +105,9 @@ def build(path, t=None):
     half = finish.STRAP / 2
     columns = {net: sorted({x for x, _ in points}) for net, points in placed.contacts.items()}
     (sn,), (a0n,), (xn,), (a1n,), (x_out,) = (columns[net] for net in ("sn", "a0n", "xn", "a1n", "X"))
-    # the Metal2 jumpers each take the Metal2 track they stand on, and the pins keep to the others
-    tracks = [one for one in t.metal2_tracks(cell.width) if min(abs(one - a0n), abs(one - a1n)) > RULES["Mn.b"]]
+    # each Metal2 jumper takes the track it stands on, and the pins keep to the others
+    reach = JUMPER + RULES["Mn.a"] / 2 + RULES["Mn.b"]
+    tracks = [one for one in t.metal2_tracks(cell.width) if min(abs(one - a0n), abs(one - a1n)) >= reach]
 
     def box(layer, left, bottom, right, top):
         return cell.box(layer, snap(left), snap(bottom), snap(right), snap(top))
@@ -145,8 +146,8 @@ def build(path, t=None):
             via(x, y)
         box("Metal2", x - JUMPER, low - VIA_CAP, x + JUMPER, high + VIA_CAP)
 
-    # S on the bottom poly line from the select inverter to A1's NMOS pass gate, and on the top row from
-    # the select inverter to A0's PMOS pass gate
+    # S on the bottom poly line from the select inverter to the NMOS of A1's transmission gate, and on the
+    # top row from the select inverter to the PMOS of A0's
     box("GatPoly", inverter - HALF_GATE, LINE[0], inverter + HALF_GATE, t.nmos_bottom)
     box("GatPoly", a1_nmos - HALF_GATE, LINE[0], a1_nmos + HALF_GATE, t.nmos_bottom)
     box("GatPoly", inverter - HALF_GATE, LINE[0], a1_nmos + HALF_GATE, LINE[1])
@@ -155,8 +156,8 @@ def build(path, t=None):
     s_track = min(one for one in tracks if one > second.right)
     pin("S", s_track, HIGH, first.left, second.right)
 
-    # sn: the select inverter's drains, and a poly bar from A0's NMOS pass gate to A1's PMOS pass gate
-    # under the xn strip
+    # sn: the select inverter's drains, and a poly bar under the xn strip from the NMOS of A0's transmission
+    # gate to the PMOS of A1's
     sn_strip = strip("sn", sn)
     sn_contact = contact(a0_nmos, snap(xn - half - RULES["M1.b"] - RULES["Cnt.a"] / 2), SN_CONTACT)
     row(LOW, sn_strip.left, sn_contact.right)
@@ -175,7 +176,7 @@ def build(path, t=None):
     xn_contact = contact(output, snap(x_strip.left - RULES["M1.b"] - RULES["Cnt.a"] / 2), MIDDLE)
     row(MIDDLE, xn_strip.left, xn_contact.right)
 
-    # A1 on the top row, left of the step to the output inverter's wider PMOS, out to a Metal2 track clear of the xn strip
+    # A1 on the top row, out to a Metal2 track clear of the xn strip
     a1_contact = contact(a1, snap(a1 - A1_OFFSET), HIGH)
     a1_track = min(one for one in tracks if one - VIA_CAP >= xn_strip.right + RULES["M1.b"])
     pin("A1", a1_track, HIGH, a1_track, a1_contact.right)

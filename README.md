@@ -69,6 +69,8 @@ The standing current that a switching energy leaves out is taken from two operat
 | rise_power, fall_power | energy drawn from VDD, VNW and VPW over the edge, less the standing currents of the states before and after it, less the load's C V squared where the output rises |
 | leakage_power, cell_leakage_power | the power of all supplies at the operating point of each input vector, VPW's junction current included, and their mean |
 
+An input that moves the output one way under some side states and the other way under others, as MUX2_X1's S does, has a timing group and an internal_power group for each side state that lets it through. Each group carries that state as its when and its own timing_sense, and its tables hold that state alone. OpenSTA times such a pin through every group whose condition its constants allow, so a path with no constant on A0 and A1 takes the slower of S's two groups.
+
 The leakage deck also reads every output at each input vector, and an output away from the rail that the cell's function gives stops the build. A tie cell (TIEHI, TIELO) has no input, so it has no arc and no pin capacitance. Its output pin carries the constant function ("1" or "0"), and its one leakage state has no condition.
 
 ### Flip-flop
@@ -96,7 +98,7 @@ The stepped search and the bisection that it replaced were run side by side on e
 
 The search settings (push-out, glitch limit, margins, resolution, brackets, start and counts) are in the [constraints] table of spec/characterisation.toml, and a missing or garbled key stops the build naming it.
 
-Each Liberty file has VDD, VSS, VNW and VPW as pg_pins (VNW of type nwell, VPW of type pwell) and a voltage_map with that point's bias. BIASTAP, ISOCAP, FILL1 and FILL2 are listed with their area and pg_pins only, as dont_use. verilog/chirb.v takes each specify delay from the typical nominal Liberty at the middle input slew and the middle load.
+Each Liberty file has VDD, VSS, VNW and VPW as pg_pins (VNW of type nwell, VPW of type pwell) and a voltage_map with that point's bias. BIASTAP, ISOCAP, FILL1 and FILL2 are listed with their area and pg_pins only, as dont_use. verilog/chirb.v takes each specify delay from the typical nominal Liberty at the middle input slew and the middle load, and a timing group with a when becomes a state-dependent path (if) on the same condition.
 
 ## Bias benches
 
@@ -112,6 +114,8 @@ bias_stress prints the largest voltage between two terminals of any device of ea
 
 NAND2_X1's stack node n1 carries a contact and a Metal1 plate that runs under the output's wiring. When both inputs fall together, n1 floats, and gate coupling pulls it below ground; the plate's 0.27 fF to Y lets the output's rise pull it back up. This cut NAND2_X1's largest terminal voltage from 1.682 V to 1.536 V (ff, 1.32 V, slow-down) and its transient forward bias at speed-up from 0.590 to 0.501 V, at no area, 6 % more capacitance on A2 and under 1.2 % more delay at the middle of the tables (typ nominal, characteriser on the extracted netlist, commit a8af3b8, cores 2 and 3).
 
+MUX2_X1 is flexcell's mux2 with the NMOS and PMOS stack nodes of each input joined, so that each of its clocked inverters becomes an inverter and a transmission gate. As two clocked inverters it reached 1.636 V (ff, 1.32 V, slow-down). When a data input falls while the other input is selected, the node between its NMOS and the pass NMOS floats about 0.3 V below ground while the pass gates' output stays at VDD, nothing in the cell moves the other way, and 0.5 fF more on every stack node still left 1.612 V (studies/mux_stress). Joined, its largest terminal voltage is 1.539 V at 1.32 V (ss, slow-down), its largest at any supply, process and bias point, and its transient forward bias at speed-up is 0.450 V in place of 0.605 V. The join takes a contact column on each input's stack nodes and a Metal2 jumper from each NMOS contact to its PMOS contact over the gap's rows. That costs two sites (17.74 um2 in place of 14.52, under sg13g2_mux2_1's 18.14 um2), one for the contact columns and one so that each jumper stands on a Metal2 track and takes that track alone. At typ nominal and the middle of the tables A0 and A1 to X are 2.4 to 2.6 % slower, S to X is 3.3 to 4.0 % faster in its slower side state, A0 and A1 carry 11 % more capacitance and the mean leakage is 27 % higher (characteriser on the extracted netlists of commits 7ce5fab and bf93347, cores 6 and 7).
+
 ## Steps written in klayout.db
 
 | step | why PDKMaster or flexcell does not do it |
@@ -122,6 +126,7 @@ NAND2_X1's stack node n1 carries a contact and a Metal1 plate that runs under th
 | signal wiring on Metal1 (each cell's layout.py, or chirb/families.py for the inverters, buffers and tie cells) | flexcell's wiring assumes its own taps and sources and does not fit the redrawn columns. |
 | the tie cells' gate contacts (chirb/families.py) | flexcell's one_x1 reaches the NMOS and PMOS halves of its gate column from two poly rows, which do not fit one above the other in the 0.70 um gap. The column is cut, and each half reaches its contact along a bar Gat.d from its own band, the contact's pad Gat.b beside the other half. |
 | DFFR_X1's columns and wiring (cells/DFFR_X1/layout.py) | flexcell 0.4.7 stops with "Not enough height for fitting one row" for its dff and dffnr cells at 3.36 um. The flip-flop's columns are listed in its script and placed by the same finishing module, which also cuts a gate column whose NMOS and PMOS halves carry the two clocks of a transmission gate, and places a gate that has a device in one band only (HALF in the other band's list). |
+| MUX2_X1's columns and wiring (cells/MUX2_X1/layout.py) | flexcell's mux2 puts each pair of pass gates in one column with S on one half and sn on the other, so that S and sn must cross beside the output's strip, and the stack nodes of its clocked inverters float. Each pass gate column is split into a PMOS-only and an NMOS-only column. S reaches its halves on the bottom poly line and a contact, sn reaches its halves on a poly bar under the strip of the pass gates' output, and each input's NMOS and PMOS stack nodes are joined on a Metal2 jumper. |
 | the LEF abstracts (chirb/lef.py) | they must describe the finished GDS, which flexcell never sees. |
 
 ## Build and sign-off times
