@@ -30,7 +30,7 @@ def test_fo4_delay_matches_liberty(tmp_path):
     assert netlist.is_file(), f"{netlist} is missing; run make extract"
     cell = runs.load_cell("INV_X1", netlist.parent)
     arc, = logic.arcs(cell)
-    found = compare.arc_bench(cell, corner, arc, config, tmp_path / "inv")
+    found = compare.arc_bench(cell, corner, [arc], config, tmp_path / "inv")
     library = liberty.read(ROOT / "lib" / f"chirb_{corner.name}.lib")
     slew = config["slews_ns"][compare.SLEW_INDEX]
     expected = {}
@@ -86,6 +86,17 @@ def test_kit_pins_and_function():
     assert compare._pin_directions("sg13g2_dfrbp_1")["Q_N"] == "O"
     with pytest.raises(compare.CompareError, match="no cell sg13g2_none_1"):
         compare.kit_function("sg13g2_none_1")
+
+
+def test_kit_mux_select_has_an_arc_of_each_sense_and_the_bench_takes_one_pin():
+    function = compare.kit_function("sg13g2_mux2_1")
+    kit = runs.Cell("sg13g2_mux2_1", (), ("A0", "A1", "S"), ("X",), function, 1, 1, None)
+    arcs = logic.arcs(kit)
+    assert sorted((arc.when(), arc.sense) for arc in arcs if arc.pin == "S") == [
+        ("!A0 & A1", "positive_unate"), ("A0 & !A1", "negative_unate")]
+    for wrong in ([arc for arc in arcs if arc.pin in ("A0", "A1")], []):
+        with pytest.raises(compare.CompareError, match="the bench takes the arcs of one pin"):
+            compare.arc_bench(kit, None, wrong, runs.settings(), "/nonexistent")
 
 
 def test_pin_map_keeps_same_names_and_pairs_the_rest():
