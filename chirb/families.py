@@ -12,15 +12,20 @@ VIA_CAP = RULES["V1.a"] / 2 + RULES["V1.c1"]
 VIA_REACH = RULES["V1.a"] / 2 + RULES["V1.c"]
 
 
+def gate_bar(cell, gates):
+    """A poly bar on the gap's track that joins the gate columns at x = gates."""
+    if len(gates) > 1:
+        y, bar = cell.template.gate_contact_y, RULES["Cnt.a"] / 2 + RULES["Cnt.d"] - 0.05
+        cell.box("GatPoly", snap(gates[0]), snap(y - bar), snap(gates[-1]), snap(y + bar))
+
+
 def fingers(cell, placed, gates, net):
     """The output stage: a poly bar on the gap's track that joins the gates, and a strip over each drain
     column of net, joined along the same track. A join that holds no Via1 on a Metal2 track gets a tab out
     to the next track on the right."""
     t, y = cell.template, cell.template.gate_contact_y
     half = finish.STRAP / 2
-    if len(gates) > 1:
-        bar = RULES["Cnt.a"] / 2 + RULES["Cnt.d"] - 0.05
-        cell.box("GatPoly", snap(gates[0]), snap(y - bar), snap(gates[-1]), snap(y + bar))
+    gate_bar(cell, gates)
 
     # each drain column across the gap, joined over the source columns between them
     drains = sorted({x for x, _ in placed.contacts[net]})
@@ -50,32 +55,41 @@ def inverter(name, drive, t):
     return cell
 
 
-def reordered(plan):
-    """First stage as rail, input gate, n1; then a break; then the output stage."""
+def reordered(plan, first=1):
+    """First stage as rail, input gate, n1, or with two fingers as rail, input, n1, input, rail; then a
+    break; then the output stage."""
+    if first not in (1, 2):
+        raise ValueError(f"{plan.name}: a first stage of {first} fingers is not drawn")
+
     def band(columns):
-        first, rest = list(columns[:3]), list(columns[2:])
-        if [column.net for column in first][1] != "i":
+        stage, rest = list(columns[:3]), list(columns[2:])
+        if [column.net for column in stage][1] != "i":
             raise ValueError(f"{plan.name}: the first stage is not where flexcell put it")
-        return tuple(first[::-1] + [BREAK] + rest)
+        turned = stage[::-1] + (stage[1:] if first == 2 else [])
+        return tuple(turned + [BREAK] + rest)
     return dataclasses.replace(plan, nmos=band(plan.nmos), pmos=band(plan.pmos))
 
 
-def buffer(name, drive, t):
-    """flexcell's buffer with an output stage of drive fingers.
+def buffer(name, drive, t, first=1, widths=None):
+    """flexcell's buffer with an output stage of drive fingers and a first stage of first fingers.
 
     flexcell puts the first stage's output at the cell's left edge and shares a source with
     the output stage. Here the first stage is turned round and ends in its own diffusion, so
-    that its output reaches the output gates' poly bar without crossing the input gate.
+    that its output reaches the output gates' poly bar without crossing the input gate. A second
+    first-stage finger mirrors the first about n1 and is joined to it by a poly bar in the gap.
+    widths narrows devices as finish.place does, one value for each gate of a band.
     """
     cell = draw.Cell(name, t)
     nets = {"i": "A", "_i_n": "n1", "q": "Y", "vss": "VSS", "vdd": "VDD"}
-    placed = finish.place(cell, reordered(flexplan.plan(t, "buf", drive=drive)), nets)
-    gate_in, *outputs = [x for x, _ in placed.gates]
+    placed = finish.place(cell, reordered(flexplan.plan(t, "buf", drive=drive), first), nets, widths=widths)
+    gates = [x for x, _ in placed.gates]
+    inputs, outputs = gates[:first], gates[first:]
     y = t.gate_contact_y
     half = finish.STRAP / 2
 
-    # input left of the input gate
-    finish.input_pin(cell, "A", gate_in, -1, t.metal2_tracks(cell.width))
+    # input left of the first input gate
+    finish.input_pin(cell, "A", inputs[0], -1, t.metal2_tracks(cell.width))
+    gate_bar(cell, inputs)
 
     # n1: the first stage's drains joined across the gap, then over to a contact on the output gates' poly bar
     n1 = placed.contacts["n1"]

@@ -269,3 +269,39 @@ def capacitance_spread(reference, other, limit_pct, names=("reference", "other")
                 problems.append(f"{key[0]} pin {key[1]} {kind}: {other[key][kind]:g} pF in {names[1]} is {change:+.1f} % "
                                 f"from {value:g} pF in {names[0]}")
     return problems
+
+
+# the middle of a 5 by 5 delay table: its middle three input slews and its middle three loads
+MIDDLE = slice(1, 4)
+
+
+def rise_fall_spread(rise, fall):
+    """(per cent, slew index, load index) of the largest difference between two 5 by 5 tables over their
+    middle, in per cent of the smaller of the two values there."""
+    for kind, table in (("cell_rise", rise), ("cell_fall", fall)):
+        if len(table) != 5 or any(len(row) != 5 for row in table):
+            raise ValueError(f"{kind} is not a 5 by 5 table")
+    worst = None
+    for i in range(5)[MIDDLE]:
+        for j in range(5)[MIDDLE]:
+            smaller = min(rise[i][j], fall[i][j])
+            if not smaller > 0:
+                raise ValueError(f"cell_rise {rise[i][j]} and cell_fall {fall[i][j]} at slew {i}, load {j}")
+            spread = 100 * abs(rise[i][j] - fall[i][j]) / smaller
+            if worst is None or spread > worst[0]:
+                worst = (spread, i, j)
+    return worst
+
+
+def rise_fall_balance(library, cell, pin="Y", related="A"):
+    """rise_fall_spread of cell_rise and cell_fall of a cell's arc related -> pin; a missing cell or table
+    raises ValueError."""
+    try:
+        rise = timing_table(library, cell, pin, related, "cell_rise")[2]
+        fall = timing_table(library, cell, pin, related, "cell_fall")[2]
+    except (AssertionError, AttributeError, KeyError) as error:
+        raise ValueError(f"{cell}: no cell_rise and cell_fall of {related} to {pin} ({error})") from None
+    try:
+        return rise_fall_spread(rise, fall)
+    except ValueError as error:
+        raise ValueError(f"{cell}: {error}") from None

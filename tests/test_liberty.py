@@ -24,7 +24,7 @@ def out_of_order(base, name, pin, kind):
 # a trim domain moves both wells, so both edges of every logic cell fall from slow-down to speed-up
 @pytest.mark.parametrize("base", BASES)
 @pytest.mark.parametrize("name, pin", [("INV_X1", "A"), ("INV_X2", "A"), ("INV_X4", "A"), ("NAND2_X1", "A1"), ("NAND2_X1", "A2"),
-                                       ("BUF_X2", "A"), ("CLKBUF_X4", "A")])
+                                       ("BUF_X2", "A"), ("CLKBUF_X4", "A"), ("CLKBUF_X8", "A")])
 @pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
 def test_delay_falls_from_slowdown_to_speedup(base, name, pin, kind):
     assert out_of_order(base, name, pin, kind) == []
@@ -41,7 +41,7 @@ def test_specify_delays_come_from_the_typical_nominal_tables():
     text = (ROOT / "verilog" / "chirb.v").read_text()
     nominal = library("typ_1p20V_25C_nominal")
     for name, pins in {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "BUF_X2": ["A"],
-                       "CLKBUF_X4": ["A"]}.items():
+                       "CLKBUF_X4": ["A"], "CLKBUF_X8": ["A"]}.items():
         module = re.search(rf"module {name} .*?endmodule", text, re.S)[0]
         for pin in pins:
             rise, fall = map(float, re.search(rf"\({pin} => Y\) = \(([^,]+), ([^)]+)\);", module).groups())
@@ -60,7 +60,7 @@ def test_pin_capacitance_holds_across_bias(base, bias):
     nominal = liberty.pin_capacitances(library(f"{base}_nominal"), f"{base}_nominal")
     other = liberty.pin_capacitances(library(f"{base}_{bias}"), f"{base}_{bias}")
     pins = {"INV_X1": ["A"], "INV_X2": ["A"], "INV_X4": ["A"], "NAND2_X1": ["A1", "A2"], "BUF_X2": ["A"], "CLKBUF_X4": ["A"],
-            "DFFR_X1": ["D", "CLK", "RESET_B"]}
+            "CLKBUF_X8": ["A"], "DFFR_X1": ["D", "CLK", "RESET_B"]}
     assert set(nominal) == {(name, pin) for name, names in pins.items() for pin in names}
     assert liberty.capacitance_spread(nominal, other, BIAS_CAPACITANCE_PCT) == []
 
@@ -85,3 +85,64 @@ def test_missing_pin_or_capacitance_fails(tmp_path):
     garbled.write_text(text[: len(text) // 2])
     with pytest.raises(Exception):
         liberty.read(garbled)
+
+
+# cell_rise and cell_fall of a clock buffer lie within this per cent of each other over the middle of its table
+BALANCE_PCT = 5
+
+
+@pytest.mark.parametrize("name", ["CLKBUF_X4", "CLKBUF_X8"])
+def test_clock_buffer_is_balanced(name):
+    over = {}
+    for base in BASES:
+        for bias in BIAS_ORDER:
+            spread, slew, load = liberty.rise_fall_balance(library(f"{base}_{bias}"), name)
+            if spread > BALANCE_PCT:
+                over[f"{base}_{bias}"] = f"{spread:.2f} % at slew {slew}, load {load}"
+    assert over == {}
+
+
+def tables(points):
+    """cell_rise and cell_fall of 0.1 ns, with cell_rise scaled by a factor at each (slew, load) of points."""
+    rise, fall = [[0.1] * 5 for _ in range(5)], [[0.1] * 5 for _ in range(5)]
+    for (i, j), factor in points.items():
+        rise[i][j] = 0.1 * factor
+    return rise, fall
+
+
+def test_balance_limit():
+    # just inside and just past the limit, with either table the slower
+    for factor, fails in [(1.0499, False), (1.0501, True)]:
+        rise, fall = tables({(2, 2): factor})
+        for slower, pair in (("rise", (rise, fall)), ("fall", (fall, rise))):
+            assert (liberty.rise_fall_spread(*pair)[0] > BALANCE_PCT) == fails, (factor, slower)
+
+    # outside the middle the tables may part
+    for corner in [(0, 0), (4, 4), (0, 2), (2, 4)]:
+        assert liberty.rise_fall_spread(*tables({corner: 1.5}))[0] == 0
+
+
+def test_balance_takes_the_worst_point_in_either_order():
+    assert liberty.rise_fall_spread(*tables({(1, 1): 1.03, (3, 3): 1.049}))[1:] == (3, 3)
+    assert liberty.rise_fall_spread(*tables({(1, 1): 1.049, (3, 3): 1.03}))[1:] == (1, 1)
+    assert liberty.rise_fall_spread(*tables({(1, 3): 1 / 1.049, (3, 1): 1.03}))[1:] == (1, 3)
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    text = (ROOT / "lib" / "chirb_typ_1p20V_25C_nominal.lib").read_text()
+    start = text.index("cell (CLKBUF_X4)")
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text[:start] + text[start:].replace("cell_fall (delay_5x5)", "bogus_fall (delay_5x5)", 1))
+    with pytest.raises(ValueError, match="CLKBUF_X4: no cell_rise and cell_fall of A to Y"):
+        liberty.rise_fall_balance(liberty.read(broken), "CLKBUF_X4")
+    with pytest.raises(ValueError, match="CLKBUF_X9: no cell_rise and cell_fall"):
+        liberty.rise_fall_balance(library("typ_1p20V_25C_nominal"), "CLKBUF_X9")
+
+    rise, fall = tables({})
+    with pytest.raises(ValueError, match="cell_fall is not a 5 by 5 table"):
+        liberty.rise_fall_spread(rise, fall[:4])
+    with pytest.raises(ValueError, match="cell_rise is not a 5 by 5 table"):
+        liberty.rise_fall_spread([row[:4] for row in rise], fall)
+    rise[2][2] = 0.0
+    with pytest.raises(ValueError, match="at slew 2, load 2"):
+        liberty.rise_fall_spread(rise, fall)

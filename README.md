@@ -120,6 +120,7 @@ NAND2_X1's stack node n1 carries a contact and a Metal1 plate that runs under th
 | nBuLay, the VSS-edge strip, the well overhangs and the well labels (chirb/draw.py) | flexcell has no isolated p-well and no second well bias. |
 | BIASTAP and ISOCAP (cells/BIASTAP, cells/ISOCAP) | flexcell's tie cells tie the wells to the rails; neither package has a cell with Metal2 bias straps or an NWell column that closes a ring over nBuLay. |
 | signal wiring on Metal1 (each cell's layout.py, or chirb/families.py for the inverters, buffers and tie cells) | flexcell's wiring assumes its own taps and sources and does not fit the redrawn columns. |
+| CLKBUF_X8's first stage of two fingers (chirb/families.py) | flexcell's buf keeps a first stage of one finger at every drive. The second finger mirrors the first about n1, so that both drains share n1's column, and a poly bar in the gap joins the two input gates. |
 | the tie cells' gate contacts (chirb/families.py) | flexcell's one_x1 reaches the NMOS and PMOS halves of its gate column from two poly rows, which do not fit one above the other in the 0.70 um gap. The column is cut, and each half reaches its contact along a bar Gat.d from its own band, the contact's pad Gat.b beside the other half. |
 | DFFR_X1's columns and wiring (cells/DFFR_X1/layout.py) | flexcell 0.4.7 stops with "Not enough height for fitting one row" for its dff and dffnr cells at 3.36 um. The flip-flop's columns are listed in its script and placed by the same finishing module, which also cuts a gate column whose NMOS and PMOS halves carry the two clocks of a transmission gate, and places a gate that has a device in one band only (HALF in the other band's list). |
 | the LEF abstracts (chirb/lef.py) | they must describe the finished GDS, which flexcell never sees. |
