@@ -136,6 +136,7 @@ MUX2_X1 is flexcell's mux2 with the NMOS and PMOS stack nodes of each input join
 | the output's wire under the input pins of NOR2_X1 and AOI21_X1, over a VSS contact moved to the bottom of the NMOS band (finish.lower_rail_contact in chirb/finish.py) | the output's NMOS and PMOS drains of flexcell's nor and and21nor lie in different columns, and in the redrawn cells the 0.70 um gap between the bands holds only the row of input pads. The wire therefore runs under the pads, over the VSS column's contact, which the finishing module otherwise centres in the band. |
 | contacts and Metal1 on the stack nodes of NOR2_X1 and AOI21_X1, and AOI21_X1's n0 wire under its VDD column (each cell's layout.py) | the plan of chirb/flexplan.py leaves a node that joins devices of one band only as uncontacted diffusion. AOI21_X1's n0 lies in two columns on either side of the VDD column, so its A PMOS are 0.88 um wide, which leaves the VDD column two contacts and room for the n0 wire below them. |
 | a short input pad grown towards its gate to M1.d (finish.input_pin) | B's pad in NOR2_X1 and AOI21_X1 reaches only from its contact to the next Metal2 track, 0.30 um along the gap's track, and flexcell draws no pads in the redrawn gap. |
+| CLKBUF_X8's first stage of two fingers (chirb/families.py) | flexcell's buf keeps a first stage of one finger at every drive. The second finger mirrors the first about n1, so that both drains share n1's column, and a poly bar in the gap joins the two input gates. |
 | the tie cells' gate contacts (chirb/families.py) | flexcell's one_x1 reaches the NMOS and PMOS halves of its gate column from two poly rows, which do not fit one above the other in the 0.70 um gap. The column is cut, and each half reaches its contact along a bar Gat.d from its own band, the contact's pad Gat.b beside the other half. |
 | DFFR_X1's columns and wiring (cells/DFFR_X1/layout.py) | flexcell 0.4.7 stops with "Not enough height for fitting one row" for its dff and dffnr cells at 3.36 um. The flip-flop's columns are listed in its script and placed by the same finishing module, which also cuts a gate column whose NMOS and PMOS halves carry the two clocks of a transmission gate, and places a gate that has a device in one band only (HALF in the other band's list). |
 | MUX2_X1's columns and wiring (cells/MUX2_X1/layout.py) | flexcell's mux2 puts each pair of pass gates in one column with S on one half and sn on the other, so that S and sn must cross beside the output's strip, and the stack nodes of its clocked inverters float. Each pass gate column is split into a PMOS-only and an NMOS-only column. S reaches its halves on the bottom poly line and a contact, sn reaches its halves on a poly bar under the strip of the pass gates' output, and each input's NMOS and PMOS stack nodes are joined on a Metal2 jumper. |
