@@ -39,6 +39,27 @@ module NAND2_X1 (A1, A2, Y);
   endspecify
 endmodule
 
+module NOR2_X1 (A, B, Y);
+  input A, B;
+  output Y;
+  assign Y = ~(A | B);
+  specify
+    (A => Y) = (0.2502, 0.2021);
+    (B => Y) = (0.2567, 0.1985);
+  endspecify
+endmodule
+
+module AOI21_X1 (A1, A2, B, Y);
+  input A1, A2, B;
+  output Y;
+  assign Y = ~((A1 & A2) | B);
+  specify
+    (A1 => Y) = (0.2859, 0.2942);
+    (A2 => Y) = (0.2924, 0.2849);
+    (B => Y) = (0.2837, 0.1993);
+  endspecify
+endmodule
+
 module BUF_X2 (A, Y);
   input A;
   output Y;
@@ -54,6 +75,27 @@ module CLKBUF_X4 (A, Y);
   assign Y = A;
   specify
     (A => Y) = (0.2357, 0.2347);
+  endspecify
+endmodule
+
+module CLKBUF_X8 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+  specify
+    (A => Y) = (0.2686, 0.2697);
+  endspecify
+endmodule
+
+module MUX2_X1 (A0, A1, S, X);
+  input A0, A1, S;
+  output X;
+  assign X = S ? A1 : A0;
+  specify
+    (A0 => X) = (0.2455, 0.2666);
+    (A1 => X) = (0.2459, 0.2692);
+    if (!A0 & A1) (S => X) = (0.2212, 0.2453);
+    if (A0 & !A1) (S => X) = (0.2403, 0.2641);
   endspecify
 endmodule
 

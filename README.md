@@ -159,5 +159,7 @@ MUX2_X1 is flexcell's mux2 with the NMOS and PMOS stack nodes of each input join
 | `python -m chirb.characterise --workers 2` under `taskset -c 4,5`, all six points of every cell, the tests and a study on cores 6,7 and helpers' runs on cores 0 to 3 | 75b9755 | 2 | 1741 s (254 to 322 s a point) |
 | `python -m chirb.characterise --workers 4` under `taskset -c 4-7`, all six points with INV_X2, INV_X4, BUF_X2, TIEHI and TIELO, other work on cores 0 to 3 | fdaa669 | 4 | 989 s (153 to 178 s a point) |
 | `make block NUM_CORES=2` (flow/run.sh flow/block) under `taskset -c 4,5`, with synthesis onto the whole Liberty, the resizer and clock-tree synthesis, other work on cores 0 to 3 | 1d1c856 | 2 | 98 s |
+| `python -m chirb.characterise --corner typ_1p20V_25C_nominal --cells DFFR_X1 --workers 2` under `taskset -c 0,1`, the redrawn DFFR_X1 with removal judged by Q, `make sweep` on cores 2,3 | b67bf12 | 2 | 490 s |
+| `.ci/run` on a clean clone beside the project under `taskset -c 0,1`, with the redrawn DFFR_X1 and the cells and platform of the block on CTS, three helpers' runs on the other six cores | 1c6c49e | 2 | 4755 s, of which characterisation 3227 s (502 to 556 s a point), pytest 339 s and `signoff run` 777 s |
 
-The six points of the three logic cells take about a fifth of the time they took at a 2 ps step, and DFFR_X1 takes most of the rest. Its constraint searches now take 5.4 runs a point in place of 9.9, which cut DFFR_X1 at typ nominal from 404 to 309 s when the two were run side by side. The rest of its time goes to the twenty table decks of ten copies each (about 280 s of CPU at typ nominal, scaled from six of the decks timed alone on one core) and to the pulse widths, which are still bisected. The six points took 1741 s on two cores on 75b9755, against 2503 s in the CI run on 587b432 before the change (other cores loaded in both), still over the 20 minutes that the Continuous integration section of the Chirb architecture gives characterisation, and signoff/pending holds the overrun. Every CI run rebuilds the six Liberty files, and the sign-off's rebuilt check compares them with the committed ones.
+The six points of the three logic cells take about a fifth of the time they took at a 2 ps step, and DFFR_X1 takes most of the rest. Its constraint searches now take 5.4 runs a point in place of 9.9, which cut DFFR_X1 at typ nominal from 404 to 309 s when the two were run side by side. The rest of its time goes to the twenty table decks of ten copies each (about 280 s of CPU at typ nominal, scaled from six of the decks timed alone on one core) and to the pulse widths, which are still bisected. The six points took 1741 s on two cores on 75b9755, against 2503 s in the CI run on 587b432 before the change (other cores loaded in both), still over the 20 minutes that the Continuous integration section of the Chirb architecture gives characterisation, and signoff/pending holds the overrun. Every CI run rebuilds the six Liberty files, and the sign-off's rebuilt check compares them with the committed ones. The redrawn DFFR_X1 has 37 transistors against the first drawing's 28, and at typ nominal it took 490 s on two cores (b67bf12) against 309 s. In the CI run on 1c6c49e the six points took 3227 s and the whole run 4755 s on two cores, with three helpers' runs on the other six cores of the machine, which is over the hour that CI is allowed on two cores.
