@@ -66,8 +66,11 @@ verilog: build/verilog/chirb.v
 # the block of flow/block, or with DESIGN=FOLDER any folder laid out like it, in build/NAME
 DESIGN ?= flow/block
 DESIGN_GDS := build/$(notdir $(abspath $(DESIGN)))/6_final.gds
+# a copy of the Liberty outside lib/ may stand in for the committed one
+CHIRB_LIBERTY ?= lib/chirb_typ_1p20V_25C_nominal.lib
+export CHIRB_LIBERTY
 FLOW := $(wildcard flow/*.sh flow/*.tcl flow/*.py flow/platform/*) spec/template.toml lef/chirb.lef lef/chirb_site.lef \
-	lib/chirb_typ_1p20V_25C_nominal.lib
+	$(CHIRB_LIBERTY)
 
 build/block/6_final.gds: $(GDS) $(FLOW) $(wildcard flow/block/*) $(VENV)/done
 	bash flow/run.sh flow/block

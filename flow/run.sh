@@ -7,7 +7,7 @@ design=$(cd "$1" 2>/dev/null && pwd) || { echo "run.sh: no design folder $1" >&2
 config=$design/config.mk
 work=$(realpath -m "${BLOCK_WORK:-$root/build/$(basename "$design")}")
 python=$root/.venv/bin/python
-liberty=$root/lib/chirb_typ_1p20V_25C_nominal.lib
+liberty=$(realpath -m "${CHIRB_LIBERTY:-$root/lib/chirb_typ_1p20V_25C_nominal.lib}")
 cores=${NUM_CORES:-$(nproc)}
 start=$(date +%s)
 
@@ -15,10 +15,11 @@ start=$(date +%s)
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
 [ -f "$config" ] || { echo "run.sh: $config is missing" >&2; exit 1; }
 [ -x "$python" ] || { echo "run.sh: $python is missing; run make venv first" >&2; exit 1; }
+[ -f "$liberty" ] || { echo "run.sh: no Liberty $liberty" >&2; exit 1; }
 for cell in $(sed -n 's/^MACRO //p' "$root/lef/chirb.lef"); do
   [ -f "$root/build/gds/$cell.gds" ] || { echo "run.sh: build/gds/$cell.gds is missing; run make cells first" >&2; exit 1; }
 done
-flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" CHIRB_PYTHON="$python")
+flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" CHIRB_PYTHON="$python" CHIRB_LIBERTY="$liberty")
 name=$("${flow[@]}" print-DESIGN_NAME 2>/dev/null | sed -n 's/^DESIGN_NAME: //p')
 [ -n "$name" ] || { echo "run.sh: $config sets no DESIGN_NAME" >&2; exit 1; }
 "$python" "$root/flow/platform/cells.py" "$root/flow/platform/config.mk" "$root/lef/chirb.lef" "$liberty"

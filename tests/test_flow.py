@@ -235,12 +235,16 @@ LIBERTY = ROOT / "lib" / "chirb_typ_1p20V_25C_nominal.lib"
 def test_every_cell_the_platform_names_is_in_the_lef_and_the_liberty():
     assert cells.problems(PLATFORM / "config.mk", ROOT / "lef" / "chirb.lef", LIBERTY) == []
     named = cells.named((PLATFORM / "config.mk").read_text())
-    assert named["TIEHI_CELL_AND_PORT"] == [("TIEHI", ["Y"])] and named["CTS_BUF_LIST"] == [("CLKBUF_X4", [])]
+    assert named["TIEHI_CELL_AND_PORT"] == [("TIEHI", ["Y"])]
+    assert named["CTS_BUF_LIST"] == [("CLKBUF_X8", []), ("CLKBUF_X4", [])]
+    assert named["CTS_ROOT_BUF"] == [("CLKBUF_X8", [])] and named["CTS_SINK_BUF"] == [("CLKBUF_X4", [])]
 
 
 @pytest.mark.parametrize("old, new, problem", [
-    ("CTS_BUF_LIST = CLKBUF_X4", "CTS_BUF_LIST = CLKBUF_X9",
+    ("CTS_BUF_LIST = CLKBUF_X8 CLKBUF_X4", "CTS_BUF_LIST = CLKBUF_X8 CLKBUF_X9",
      ["CTS_BUF_LIST names CLKBUF_X9, which the LEF lacks", "CTS_BUF_LIST names CLKBUF_X9, which the Liberty lacks"]),
+    ("CTS_ROOT_BUF = CLKBUF_X8", "CTS_ROOT_BUF = CLKBUF_X9",
+     ["CTS_ROOT_BUF names CLKBUF_X9, which the LEF lacks", "CTS_ROOT_BUF names CLKBUF_X9, which the Liberty lacks"]),
     ("TIELO_CELL_AND_PORT = TIELO Y", "TIELO_CELL_AND_PORT = TIELO Z",
      ["TIELO_CELL_AND_PORT names TIELO/Z, which the LEF lacks", "TIELO_CELL_AND_PORT names TIELO/Z, which the Liberty lacks"]),
 ])
@@ -253,8 +257,10 @@ def test_cell_or_pin_that_does_not_exist_is_found(tmp_path, old, new, problem):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("export CTS_BUF_LIST = CLKBUF_X4\n", ""), "CTS_BUF_LIST not set"),
-    (("export CTS_BUF_LIST = CLKBUF_X4\n", "export CTS_BUF_LIST = CLKBUF_X4\nCTS_BUF_LIST ?= BUF_X2\n"), "set twice"),
+    (("export CTS_BUF_LIST = CLKBUF_X8 CLKBUF_X4\n", ""), "CTS_BUF_LIST not set"),
+    (("export CTS_SINK_BUF = CLKBUF_X4\n", ""), "CTS_SINK_BUF not set"),
+    (("export CTS_BUF_LIST = CLKBUF_X8 CLKBUF_X4\n", "export CTS_BUF_LIST = CLKBUF_X8 CLKBUF_X4\nCTS_BUF_LIST ?= BUF_X2\n"),
+     "set twice"),
     (("ABC_DRIVER_CELL = BUF_X2", "ABC_DRIVER_CELL = $(DRIVER)"), "ABC_DRIVER_CELL names no plain cell"),
 ])
 def test_garbled_configuration_fails(tmp_path, change, message):

@@ -14,7 +14,7 @@ BLOCK = ROOT / "build" / "block"
 DESIGN = "chirb_block"
 CLOCK_PORT = "clk"
 # the clock tree holds only these cells, each with its input and output pin
-BUFFERS = {"CLKBUF_X4": ("A", "Y")}
+BUFFERS = {"CLKBUF_X4": ("A", "Y"), "CLKBUF_X8": ("A", "Y")}
 REGISTERS = {"DFFR_X1": "CLK"}
 # cells that clock-tree synthesis hangs on a clock net to balance its load, whose output drives nothing
 LOADS = {"INV_X1": ("A", "Y"), "INV_X2": ("A", "Y"), "INV_X4": ("A", "Y"), "BUF_X2": ("A", "Y")}

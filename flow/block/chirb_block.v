@@ -7,7 +7,7 @@ module chirb_block (
     output reg  [7:0] shift,
     output reg  [3:0] sample,
     output wire [3:0] version,
-    output wire [1:0] spare
+    output wire [2:0] spare
 );
 
   // counter, cleared by rst_n
@@ -37,5 +37,8 @@ module chirb_block (
   // so that the floorplan's eliminate_dead_logic keeps them
   INV_X2 spare_inv_x2 (.A(1'b0), .Y(spare[0]));
   INV_X4 spare_inv_x4 (.A(1'b0), .Y(spare[1]));
+
+  // clock-tree synthesis builds its tree of CLKBUF_X8, so the spare clock buffer is the block's CLKBUF_X4
+  CLKBUF_X4 spare_clkbuf_x4 (.A(1'b0), .Y(spare[2]));
 
 endmodule

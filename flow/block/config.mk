@@ -11,3 +11,4 @@ export SDC_FILE = $(DESIGN_DIR)/chirb_block.sdc
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export OR_SEED = 1
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/spares.tcl

@@ -12,6 +12,8 @@ CELL_VARIABLES = {
     "DONT_USE_CELLS": False,
     "FILL_CELLS": False,
     "CTS_BUF_LIST": False,
+    "CTS_ROOT_BUF": False,
+    "CTS_SINK_BUF": False,
     "ABC_DRIVER_CELL": False,
     "TIEHI_CELL_AND_PORT": True,
     "TIELO_CELL_AND_PORT": True,

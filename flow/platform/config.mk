@@ -11,7 +11,9 @@ export TECH_LEF = $(abspath $(WORK_HOME))/chirb_tech.lef
 # the site's LEF is read before the cells that name it
 export SC_LEF = $(CHIRB_ROOT)/lef/chirb_site.lef
 export ADDITIONAL_LEFS = $(CHIRB_ROOT)/lef/chirb.lef
-export LIB_FILES = $(CHIRB_ROOT)/lib/chirb_typ_1p20V_25C_nominal.lib
+# run.sh passes the Liberty that it checked the cell names against
+export CHIRB_LIBERTY ?= $(CHIRB_ROOT)/lib/chirb_typ_1p20V_25C_nominal.lib
+export LIB_FILES = $(CHIRB_LIBERTY)
 # the GDS of the cells in the LEF alone, so that a test structure built beside them is not merged in
 export GDS_FILES = $(foreach cell,$(shell sed -n 's/^MACRO //p' $(CHIRB_ROOT)/lef/chirb.lef),$(CHIRB_ROOT)/build/gds/$(cell).gds)
 export DONT_USE_CELLS = BIASTAP ISOCAP FILL1 FILL2
@@ -28,7 +30,12 @@ export ABC_DRIVER_CELL = BUF_X2
 export ABC_LOAD_IN_FF = 6.0
 
 # clock tree
-export CTS_BUF_LIST = CLKBUF_X4
+# OpenROAD-flow-scripts passes no root or sink buffer, so the arguments are given whole
+export CTS_BUF_LIST = CLKBUF_X8 CLKBUF_X4
+export CTS_ROOT_BUF = CLKBUF_X8
+export CTS_SINK_BUF = CLKBUF_X4
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} -root_buf $(CTS_ROOT_BUF) \
+	-sink_clustering_buffer $(CTS_SINK_BUF)
 
 # no antenna diode in the library
 export SKIP_ANTENNA_REPAIR = 1

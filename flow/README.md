@@ -4,7 +4,7 @@ flow/platform is a platform of OpenROAD-flow-scripts for Chirb's cells. It place
 
 ## Designs
 
-A design folder holds its Verilog, its SDC and a config.mk of OpenROAD-flow-scripts that names them, the design's top module (DESIGN_NAME), PLATFORM = ihp-sg13g2 and PLATFORM_DIR pointing at flow/platform, as flow/designs/alu8/config.mk does. `make block DESIGN=FOLDER` (or `bash flow/run.sh FOLDER`) checks that every cell the platform names is in the LEF and the typical nominal Liberty, runs the whole flow from synthesis to GDS on NUM_CORES cores (all the cores the run may use unless given), and writes the following into build/NAME, NAME being the folder's own name, or into the folder that BLOCK_WORK names. Every run starts afresh. The flow's only seed, OR_SEED, is fixed in each design's configuration.
+A design folder holds its Verilog, its SDC and a config.mk of OpenROAD-flow-scripts that names them, the design's top module (DESIGN_NAME), PLATFORM = ihp-sg13g2 and PLATFORM_DIR pointing at flow/platform, as flow/designs/alu8/config.mk does. `make block DESIGN=FOLDER` (or `bash flow/run.sh FOLDER`) checks that every cell the platform names is in the LEF and the typical nominal Liberty (lib/chirb_typ_1p20V_25C_nominal.lib, or the file that CHIRB_LIBERTY names), runs the whole flow from synthesis to GDS on NUM_CORES cores (all the cores the run may use unless given), and writes the following into build/NAME, NAME being the folder's own name, or into the folder that BLOCK_WORK names. Every run starts afresh. The flow's only seed, OR_SEED, is fixed in each design's configuration.
 
 | file | content |
 |---|---|
@@ -27,11 +27,15 @@ OpenROAD's resizer takes BUF_X2 as its buffer, so the platform runs every step o
 | synthesis | Yosys maps onto the whole typical nominal Liberty (ABC with BUF_X2 as its driving cell), puts TIEHI and TIELO on every constant (TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT) and BUF_X2 on feed-throughs (MIN_BUF_CELL_AND_PORTS). A flip-flop without reset becomes DFFR_X1 with RESET_B on a TIEHI. |
 | floorplan | repair_tie_fanout gives each load its own tie cell, then repair_timing resizes and swaps on setup paths |
 | placement | port buffers, timing-driven global placement, repair_design with BUF_X2 |
-| clock tree | clock_tree_synthesis with CLKBUF_X4 (CTS_BUF_LIST), which may hang an inverter on a leaf net as a dummy load, then repair_timing for setup and hold |
+| clock tree | clock_tree_synthesis with CLKBUF_X8 as the root buffer (CTS_ROOT_BUF) and CLKBUF_X4 as the buffer of sink clusters (CTS_SINK_BUF), which may hang an inverter on a leaf net as a dummy load, then repair_timing for setup and hold |
 | global route | repair_design and repair_timing on the routed parasitics |
 | detailed route, fill, GDS | as on the kit's platform, with FILL1 and FILL2 |
 
 BIASTAP, ISOCAP, FILL1 and FILL2 are dont_use, in the Liberty and in DONT_USE_CELLS. The library has no antenna diode, so the antenna repairs are left out (SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT).
+
+### Clock tree
+
+OpenROAD builds the whole H-tree of the root buffer's cell and uses the sink buffer only for the buffers of sink clusters. OpenROAD-flow-scripts passes neither, so the platform gives clock_tree_synthesis its arguments whole (CTS_ARGS) from CTS_BUF_LIST, CTS_ROOT_BUF and CTS_SINK_BUF, and cells.py checks all three against the LEF and the Liberty. Neither chirb_block nor alu8 gets a sink cluster, so both trees are of CLKBUF_X8 alone. Against a tree of CLKBUF_X4 they have less skew and about 10 to 15 ps more latency (Routed designs, Clock-tree buffers).
 
 ### Technology LEF
 
@@ -71,7 +75,7 @@ The via stacks of a Metal4 strap to the followpins block Via1 on Metal1 tracks 1
 
 ## Block
 
-chirb_block holds an 8-bit counter and an 8-bit shift register of DFFR_X1, cleared by rst_n, four plain flip-flops, a constant and two spare inverters. The counter's carry enters the shift register.
+chirb_block holds an 8-bit counter and an 8-bit shift register of DFFR_X1, cleared by rst_n, four plain flip-flops, a constant, two spare inverters and a spare clock buffer. The counter's carry enters the shift register.
 
 | port | direction | function |
 |---|---|---|
@@ -83,9 +87,9 @@ chirb_block holds an 8-bit counter and an 8-bit shift register of DFFR_X1, clear
 | shift[7:0] | output | shift register |
 | sample[3:0] | output | shift[7:4] ^ count[7:4], on flip-flops without reset |
 | version[3:0] | output | 4'b0101, from TIEHI and TIELO |
-| spare[1:0] | output | the spare INV_X2 and INV_X4 |
+| spare[2:0] | output | the spare INV_X2, INV_X4 and CLKBUF_X4 |
 
-Every row cell appears in the routed block. The plain flip-flops are DFFR_X1 with RESET_B on a TIEHI each, and the spare inverters have their inputs on TIELO. Their outputs are brought out, because the floorplan's eliminate_dead_logic removes cells whose outputs drive nothing. The resizer adds BUF_X2 and INV_X2, and clock-tree synthesis builds the tree of CLKBUF_X4 and hangs an INV_X4 on a leaf net as a dummy load.
+Every row cell appears in the routed block. The plain flip-flops are DFFR_X1 with RESET_B on a TIEHI each, and the spare cells have their inputs on TIELO. Their outputs are brought out, because the floorplan's eliminate_dead_logic removes cells whose outputs drive nothing. The spare cells are dont_touch from the floorplan on (flow/block/spares.tcl), because remove_buffers would take out the spare CLKBUF_X4, and their supply pins are joined before that, because global_connect leaves a dont_touch instance alone. The resizer adds BUF_X2 and INV_X2, and clock-tree synthesis builds the tree of CLKBUF_X8 and hangs an inverter on a leaf net as a dummy load.
 
 ## alu8
 
