@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
 | `make` | builds every view of every built cell: GDS, LEF, extracted netlists, Liberty at every corner and bias point, and Verilog, and the routed block |
 | `make test` | runs the project's tests, then `signoff run signoff/chirb.toml` |
 
-Both set up a Python 3.12 environment in .venv first. `make lef`, `make lib` and `make verilog` also refresh the committed views in lef/, lib/ and verilog/, which the sign-off's rebuilt check compares with the ones just built. `make extract` runs `signoff extract` on every cell. `make block` places and routes the block of flow/block on the project's platform, and `make block DESIGN=FOLDER` any design folder laid out like it, into build/NAME (flow/README.md). `make kpex` extracts the bench segment (ISOCAP, BIASTAP, INV_X1, CLKBUF_X4, mirrored ISOCAP) with klayout-pex into build/kpex/SEGMENT.spice, and `make sweep` writes reports/bias_sweep.md outside CI. `make compare` extracts the nearest kit cell of each logic cell with `signoff extract signoff/compare.toml` and runs one bench on both (reports/kit_comparison.md), and `make datasheets` writes a page for every cell (build/datasheets/CELL.pdf, and datasheets/CELL.md as text). `make test` runs both.
+Both set up a Python 3.12 environment in .venv first. `make lef`, `make lib` and `make verilog` also refresh the committed views in lef/, lib/ and verilog/, which the sign-off's rebuilt check compares with the ones just built. `make extract` runs `signoff extract` on every cell. `make block` places and routes the block of flow/block on the project's platform, and `make block DESIGN=FOLDER` any design folder laid out like it, into build/NAME (flow/README.md), with the typical nominal Liberty of lib/ or the copy that CHIRB_LIBERTY names. `make kpex` extracts the bench segment (ISOCAP, BIASTAP, INV_X1, CLKBUF_X4, mirrored ISOCAP) with klayout-pex into build/kpex/SEGMENT.spice, and `make sweep` writes reports/bias_sweep.md outside CI. `make compare` extracts the nearest kit cell of each logic cell with `signoff extract signoff/compare.toml` and runs one bench on both (reports/kit_comparison.md), and `make datasheets` writes a page for every cell (build/datasheets/CELL.pdf, and datasheets/CELL.md as text). `make test` runs both.
 
 ## Tools
 
@@ -70,6 +70,23 @@ The standing current that a switching energy leaves out is taken from two operat
 | leakage_power, cell_leakage_power | the power of all supplies at the operating point of each input vector, VPW's junction current included, and their mean |
 
 The leakage deck also reads every output at each input vector, and an output away from the rail that the cell's function gives stops the build. A tie cell (TIEHI, TIELO) has no input, so it has no arc and no pin capacitance. Its output pin carries the constant function ("1" or "0"), and its one leakage state has no condition.
+
+### Clock buffers
+
+CLKBUF_X4 and CLKBUF_X8 are clock buffers, whose cell_rise and cell_fall should lie within 5 % of each other over the middle of the table (the middle three input slews, 0.08 to 0.6 ns, by the middle three loads). tests/test_liberty.py holds both to it in every committed Liberty file. CLKBUF_X4 keeps flexcell's full-width devices and misses it by up to 13.5 %, which signoff/pending lists.
+
+CLKBUF_X8 has a first stage of two fingers, 0.37 um NMOS and 0.64 um PMOS, and an output stage of eight fingers, 0.57 um NMOS and 0.98 um PMOS, in 14 sites (22.58 um2, against 23.59 um2 for sg13g2_buf_8). The narrow first stage puts its trip point near half the supply, and the narrower output PMOS makes up for n1's slower rise (studies/clkbuf_x8_sizing). The table gives the largest difference at each point.
+
+| point | largest difference | input slew, load | slower edge |
+|---|---|---|---|
+| typ nominal | 4.39 % | 0.08 ns, 0.064 pF | falling output |
+| typ speed-up | 4.50 % | 0.6 ns, 0.064 pF | rising output |
+| typ slow-down | 4.41 % | 0.08 ns, 0.064 pF | falling output |
+| slow nominal | 2.53 % | 0.08 ns, 0.2 pF | falling output |
+| slow speed-up | 4.47 % | 0.6 ns, 0.064 pF | rising output |
+| slow slow-down | 2.46 % | 0.08 ns, 0.2 pF | falling output |
+
+The small first stage costs delay. At typ nominal, 0.25 ns and 0.2 pF, CLKBUF_X8 takes 268.6 ps rising and 269.7 ps falling, against 218.3 and 217.4 ps for sg13g2_buf_8 in the kit's typical Liberty, and CLKBUF_X4 at half the load takes 235.7 and 234.7 ps. Its input capacitance is 3.58 fF, against 8.57 fF for sg13g2_buf_8. The figures come from `python -m chirb.characterise --cells CLKBUF_X8 --workers 2` on the extracted netlist, commit edcae13, cores 2 and 3.
 
 ### Flip-flop
 

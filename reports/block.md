@@ -24,6 +24,22 @@ The sign-off's routed check passes on both (`signoff run signoff/chirb.toml --on
 
 `make block NUM_CORES=2` on commit 1d1c856, under `taskset -c 4,5`: 98 s from synthesis to the reports. `make block DESIGN=flow/designs/alu8 NUM_CORES=4` on the same commit, under `taskset -c 4-7`: 131 s. Runs of alu8 at 3.0 and 2.4 ns, on the working tree before commit 1d1c856 moved the VSS straps, closed with +0.655 and +0.300 ns. The figures are those of build/NAME/summary.txt and build/NAME/clock.txt.
 
+## Clock-tree buffers
+
+The platform gives clock-tree synthesis CLKBUF_X8 as its root buffer and CLKBUF_X4 for sink clusters. OpenROAD builds the H-tree of the root buffer's cell, and neither design gets a sink cluster, so both trees are of CLKBUF_X8 alone, and chirb_block carries a spare CLKBUF_X4 so that it still uses every row cell. The table sets these trees against trees of CLKBUF_X4.
+
+| figure | chirb_block, CLKBUF_X4 tree | chirb_block, CLKBUF_X8 tree | alu8, CLKBUF_X4 tree | alu8, CLKBUF_X8 tree |
+|---|---|---|---|---|
+| clock buffers | 3 CLKBUF_X4 | 3 CLKBUF_X8 | 5 CLKBUF_X4 | 5 CLKBUF_X8 |
+| rising-edge latency | 216.2 to 221.9 ps | 229.5 to 233.8 ps | 231.3 to 246.6 ps | 241.0 to 252.5 ps |
+| clock skew over all registers | 5.7 ps | 4.3 ps | 15.4 ps | 11.5 ps |
+| worst setup slack, typ nominal | 3.2547 ns | 3.2653 ns | 0.1077 ns | 0.1144 ns |
+| worst hold slack, typ nominal | 0.1216 ns | 0.1210 ns | 0.2326 ns | 0.2300 ns |
+
+The CLKBUF_X8 trees have less skew and 10 to 15 ps more latency, the latter because CLKBUF_X8's first stage is small. On alu8's branch of 13 registers the spread fell from 6.5 to 1.5 ps. The sign-off's routed check passes on chirb_block with the CLKBUF_X8 tree (`signoff run signoff/chirb.toml --only routed`, 16 of 16 items).
+
+Every run used two cores under `taskset -c 2,3`. The CLKBUF_X4 trees come from `bash flow/run.sh` with NUM_CORES=2 on commit 4c6956c with the run.sh of commit edcae13, CTS_BUF_LIST = CLKBUF_X4 alone, the committed Liberty and chirb_block without its spare CLKBUF_X4 (107 and 175 s). The CLKBUF_X8 trees come from `make block NUM_CORES=2` and `make block DESIGN=flow/designs/alu8 NUM_CORES=2` on commit edcae13, with CHIRB_LIBERTY naming a copy of the committed typical nominal Liberty into which the CLKBUF_X8 cell of `python -m chirb.characterise --cells CLKBUF_X8` was spliced, because the committed Liberty does not hold CLKBUF_X8 yet. The two runs took 116 and 205 s. The figures in the table above this section are those of commit 1d1c856, and the clock-branch table below is of that run's block.
+
 ## Clock branches in ngspice
 
 The clock_branches bench (chirb/benches/clock_branches.py) holds OpenSTA's clock arrivals against a transistor-level simulation of the routed clock tree. At each corner and bias point it runs OpenSTA on 6_final.v, 6_final.sdc and block.spef with that point's own Liberty, and takes the registers with the earliest and the latest rising-edge arrival at CLK. It then builds one ngspice deck of the whole clock tree from the SPEF's connections, at the point's process, supply, temperature, VPW and VNW:
