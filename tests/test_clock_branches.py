@@ -75,14 +75,14 @@ def test_clock_tree():
     assert loads == {}
 
 
-def dummy_load(tmp_path, output=""):
-    """The case's tree with an INV_X4 on the leaf net, as clock-tree synthesis hangs one, its output on the
-    net that output names or open."""
+def dummy_load(tmp_path, output="", cell="INV_X4"):
+    """The case's tree with a cell on the leaf net, as clock-tree synthesis hangs one, its output on the net
+    that output names or open."""
     text = (CASES / "branches_tree.spef.txt").read_text()
     text = text.replace("*6 other\n", "*6 other\n*7 load\n*8 beyond\n")
-    text = text.replace("*I *5:CLK I *D DFFR_X1\n", "*I *5:CLK I *D DFFR_X1\n*I *7:A I *D INV_X4\n")
+    text = text.replace("*I *5:CLK I *D DFFR_X1\n", f"*I *5:CLK I *D DFFR_X1\n*I *7:A I *D {cell}\n")
     if output:
-        text += f"\n*D_NET *8 0.001\n*CONN\n*I *7:Y O *D INV_X4\n*I {output} I *D DFFR_X1\n*CAP\n1 *7:Y 0.001\n*END\n"
+        text += f"\n*D_NET *8 0.001\n*CONN\n*I *7:Y O *D {cell}\n*I {output} I *D DFFR_X1\n*CAP\n1 *7:Y 0.001\n*END\n"
     (tmp_path / "load.spef").write_text(text)
     return branches.read_spef(tmp_path / "load.spef")
 
@@ -93,6 +93,17 @@ def test_dummy_load_on_a_clock_net(tmp_path):
     assert loads == {"load": ("INV_X4", "load:A")} and set(registers) == {"first", "second"}
     text, _ = branches.deck("tree", "", CASES / "branches_tree.spef.txt", nets, ("first", "second"), 0.1, 1.2, 0.0, 1.2, PORTS)
     assert "xn_load n_load_3aA out_n_load vdd 0 vnw vpw INV_X4" in text
+
+
+def test_clock_buffer_with_its_output_open_is_a_dummy_load(tmp_path):
+    nets = dummy_load(tmp_path, cell="CLKBUF_X8")
+    _, buffers, registers, loads = branches.clock_tree(nets)
+    assert loads == {"load": ("CLKBUF_X8", "load:A")} and "load" not in buffers and set(registers) == {"first", "second"}
+
+
+def test_clock_buffer_that_drives_a_net_is_a_buffer(tmp_path):
+    _, buffers, registers, loads = branches.clock_tree(dummy_load(tmp_path, "*4:CLK", cell="CLKBUF_X8"))
+    assert buffers["load"][0] == "CLKBUF_X8" and loads == {}
 
 
 def test_dummy_load_that_drives_a_net_fails(tmp_path):

@@ -99,7 +99,8 @@ def test_tie_cell_is_described_by_its_constant(lib_folder):
 
 
 def test_select_pin_shows_each_side_state_as_its_own_arc(lib_folder):
-    cell = runs.Cell("MUX2_X1", ("A0", "A1", "S", "X", "VDD", "VSS", "VNW", "VPW"), ("A0", "A1", "S"), ("X",),
+    # a cell of its own name, since the committed files hold MUX2_X1's own figures
+    cell = runs.Cell("SELECT_TEST", ("A0", "A1", "S", "X", "VDD", "VSS", "VNW", "VPW"), ("A0", "A1", "S"), ("X",),
                      "(!S & A0) | (S & A1)", 1.0, 17.74, None)
     config = runs.settings()
 
@@ -115,7 +116,7 @@ def test_select_pin_shows_each_side_state_as_its_own_arc(lib_folder):
         path = lib_folder / f"chirb_{point}.lib"
         body = path.read_text()
         path.write_text(body[:body.rindex("}")] + text + "}\n")
-    figures = datasheet.cell_figures("MUX2_X1", datasheet.libraries(lib_folder))
+    figures = datasheet.cell_figures("SELECT_TEST", datasheet.libraries(lib_folder))
     middle = {key: by_point[compare.POINTS[0]][2][2][2] for key, by_point in figures["arcs"].items()}
     assert middle == {("A0", "X", "cell_rise"): 0.21, ("A0", "X", "cell_fall"): 0.21, ("A1", "X", "cell_rise"): 0.22,
                       ("A1", "X", "cell_fall"): 0.22, ("S when !A0 & A1", "X", "cell_rise"): 0.23,

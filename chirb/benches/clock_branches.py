@@ -16,8 +16,9 @@ CLOCK_PORT = "clk"
 # the clock tree holds only these cells, each with its input and output pin
 BUFFERS = {"CLKBUF_X4": ("A", "Y"), "CLKBUF_X8": ("A", "Y")}
 REGISTERS = {"DFFR_X1": "CLK"}
-# cells that clock-tree synthesis hangs on a clock net to balance its load, whose output drives nothing
-LOADS = {"INV_X1": ("A", "Y"), "INV_X2": ("A", "Y"), "INV_X4": ("A", "Y"), "BUF_X2": ("A", "Y")}
+# cells that clock-tree synthesis hangs on a clock net to balance its load, whose output drives nothing; a
+# clock buffer whose output drives no net is such a load too
+LOADS = {"INV_X1": ("A", "Y"), "INV_X2": ("A", "Y"), "INV_X4": ("A", "Y"), "BUF_X2": ("A", "Y")} | BUFFERS
 SUPPLY_NETS = {"VDD": "vdd", "VSS": "0", "VNW": "vnw", "VPW": "vpw"}
 # the Liberty's slew thresholds, 20 % to 80 % of the supply, with a derate of 1
 SLEW_SHARE = 0.6
@@ -176,8 +177,8 @@ def clock_tree(nets, port=CLOCK_PORT):
             instance, _, pin_name = pin.partition(":")
             if cell in REGISTERS and pin_name == REGISTERS[cell]:
                 registers[instance] = (cell, pin)
-            elif cell in BUFFERS and pin_name == BUFFERS[cell][0]:
-                outputs = drives.get(instance, [])
+            elif cell in BUFFERS and pin_name == BUFFERS[cell][0] and drives.get(instance):
+                outputs = drives[instance]
                 if len(outputs) != 1:
                     raise BenchError(f"the clock buffer {instance} drives {len(outputs)} nets in the SPEF")
                 buffers[instance] = (cell, pin, f"{instance}:{BUFFERS[cell][1]}")
