@@ -13,6 +13,25 @@ On a fresh machine, from the project's root:
 
 Both set up a Python 3.12 environment in .venv first. `make lef`, `make lib` and `make verilog` also refresh the committed views in lef/, lib/ and verilog/, which the sign-off's rebuilt check compares with the ones just built. `make extract` runs `signoff extract` on every cell. `make block` places and routes the block of flow/block on the project's platform, and `make block DESIGN=FOLDER` any design folder laid out like it, into build/NAME (flow/README.md), with the typical nominal Liberty of lib/ or the copy that CHIRB_LIBERTY names. `make kpex` extracts the bench segment (ISOCAP, BIASTAP, INV_X1, CLKBUF_X4, mirrored ISOCAP) with klayout-pex into build/kpex/SEGMENT.spice, and `make sweep` writes reports/bias_sweep.md outside CI. `make compare` extracts the nearest kit cell of each logic cell with `signoff extract signoff/compare.toml` and runs one bench on both (reports/kit_comparison.md), and `make datasheets` writes a page for every cell (build/datasheets/CELL.pdf, and datasheets/CELL.md as text). `make test` runs both.
 
+## Cells
+
+| cell | output | nearest kit cell | area (um2) |
+|---|---|---|---|
+| INV_X1, INV_X2, INV_X4 | Y = !A, drive 1, 2 and 4 | sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4 | 4.84, 6.45, 9.68 |
+| NAND2_X1 | Y = !(A1 & A2) | sg13g2_nand2_1 | 6.45 |
+| NOR2_X1 | Y = !(A \| B) | sg13g2_nor2_1 | 6.45 |
+| AOI21_X1 | Y = !((A1 & A2) \| B) | sg13g2_a21oi_1 | 8.06 |
+| MUX2_X1 | X = S ? A1 : A0 | sg13g2_mux2_1 | 17.74 |
+| BUF_X2 | Y = A, drive 2 | sg13g2_buf_2 | 9.68 |
+| CLKBUF_X4, CLKBUF_X8 | Y = A, drive 4 and 8, for clock trees | sg13g2_buf_4, sg13g2_buf_8 | 12.90, 22.58 |
+| TIEHI, TIELO | Y = 1, Y = 0, each through a transistor | sg13g2_tiehi, sg13g2_tielo | 4.84 |
+| DFFR_X1 | Q and QN, D taken on the rising edge of CLK, cleared while RESET_B is low | sg13g2_dfrbp_1 | 50.00 |
+| BIASTAP | ties the wells to the VPW and VNW straps | | 3.23 |
+| ISOCAP | closes the NWell ring at a row end | | 4.84 |
+| FILL1, FILL2 | fill one or two sites | | 1.61, 3.23 |
+
+Every cell is 3.36 um high (eight tracks), and the areas are those of lef/chirb.lef. Every cell has VNW and VPW pins but ISOCAP, which has VNW alone, and only BIASTAP ties the wells to the bias straps. datasheets/CELL.md gives each cell's figures at the six corner and bias points, and reports/kit_comparison.md sets each logic cell against its kit cell.
+
 ## Tools
 
 | tool | used for |
