@@ -177,6 +177,8 @@ class Point:
 
 # the searches judged by the push-out of the clock to output delay
 PUSHED = ("setup", "hold", "recovery")
+# D of each copy of a clock pulse's width run, each over the other value stored
+WIDTH_DATA = (1, 0)
 
 
 def ramp_of(config, slew):
@@ -204,8 +206,8 @@ def scenario(flop, config, point, value, vdd):
         copies = [(levels, 0, {clk: [(0.0, 1, clock_ramp)], rb: [(at, 1, ramp)]})]
     elif point.kind == "width" and point.pin == clk:
         high = point.edge == "high"
-        levels = {clk: 0 if high else 1, d: 1, rb: 1}
-        copies = [(levels, 0, {clk: [(0.0, int(high), ramp), (value, int(not high), ramp)]})]
+        copies = [({clk: 0 if high else 1, d: data, rb: 1}, 1 - data, {clk: [(0.0, int(high), ramp), (value, int(not high), ramp)]})
+                  for data in WIDTH_DATA]
     elif point.kind == "width" and point.pin == rb:
         copies = [({clk: level, d: 1, rb: 1}, 1, {rb: [(0.0, 0, ramp), (value, 1, ramp)]}) for level in (0, 1)]
     else:
@@ -222,13 +224,15 @@ def scenario(flop, config, point, value, vdd):
     return built, shift, stop, min(ramp for *_, ramp in steps)
 
 
-def expected_output(flop, point):
-    """The level the output must reach, for the searches judged by it."""
+def expected_output(flop, point, copy=0):
+    """The level the output of one copy of the scenario must reach, for the searches judged by it."""
     if point.kind == "setup":
         return 1 if point.edge == "rise" else 0
     if point.kind == "hold":
         return 0 if point.edge == "rise" else 1
-    if point.kind in ("recovery",) or (point.kind == "width" and point.pin == flop.clock):
+    if point.kind == "width" and point.pin == flop.clock:
+        return WIDTH_DATA[copy]
+    if point.kind == "recovery":
         return 1
     return 0
 
@@ -295,15 +299,16 @@ def candidate_deck(flop, corner, config, point, value, reference=None):
 
 
 def judge(flop, config, point, values, vdd):
-    """Whether a candidate's run passes: the output at its rail, in time where a reference is given, or for
+    """Whether a candidate's run passes: the output of each copy at its rail, in time where a reference is given, or for
     removal the output within the glitch limit of its cleared level throughout and both latch nodes within it
     at the end."""
     if point.kind == "removal":
         limit = config["glitch"] * vdd
         return values["output_max"] <= limit and values["master_end"] >= vdd - limit and values["slave_end"] >= vdd - limit
-    high = expected_output(flop, point)
-    if not all(runs.at_rail(values[name], high, vdd) for name in values if name.startswith("final_")):
+    finals = [name for name in values if name.startswith("final_")]
+    if not all(runs.at_rail(values[name], expected_output(flop, point, int(name.removeprefix("final_"))), vdd) for name in finals):
         return False
+    high = expected_output(flop, point)
     if "at_limit" in values:
         return (values["at_limit"] > config["delay"] * vdd) == bool(high)
     return True
@@ -415,8 +420,10 @@ def search_table(flop, corner, config, kind, edge, pin, slews, clock_slews, refe
 
 
 def search_widths(flop, corner, config, pin, edge, slews, out, pool):
-    """Minimum pulse widths [slew] in ns, each after the first bracketed around the one before it. A width is
-    judged by capture alone, which gives no margin to step on, so every width is bisected."""
+    """Minimum pulse widths [slew] in ns, each after the first bracketed around the one before it. A width
+    passes where each copy of its run ends at its value, so a clock pulse must store both a 1 over a 0 and a
+    0 over a 1, and RESET_B's pulse must clear at both clock levels. That gives no margin to step on, so
+    every width is bisected."""
     found = []
     for i, slew in enumerate(slews):
         point = Point("width", edge, pin, slew, slew)

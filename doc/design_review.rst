@@ -125,3 +125,6 @@ The third reading studied the bias rows on the klayout-pex chain and the extract
    * - 23
      - the two listed misses of CLKBUF_X4's bias order are dropped with the rebuilt Liberty
      - the order tests of ``test_liberty.py`` themselves, now run without a listed miss
+   * - 24
+     - a CLK pulse width must store both a 0 over a 1 and a 1 over a 0, and the table holds the wider
+     - ``test_dffr_widths.py`` on the extracted DFFR_X1 at typ nominal and slow slow-down

@@ -166,6 +166,18 @@ def test_removal_glitch_limit(flop, config):
     assert not sequential.judge(flop, config, point, clean | {"slave_end": 0.0}, TYP.vdd)
 
 
+@pytest.mark.parametrize("edge", ["high", "low"])
+def test_clock_pulse_width_stores_each_value_over_the_other(flop, config, edge):
+    point = Point("width", edge, "CLK", SLEW, SLEW)
+    copies, *_ = sequential.scenario(flop, config, point, 0.2, TYP.vdd)
+    assert [(copy.levels["D"], copy.stored) for copy in copies] == [(1, 0), (0, 1)]
+    settled = {"final_0": TYP.vdd, "final_1": 0.0}
+    assert sequential.judge(flop, config, point, settled, TYP.vdd)
+    # one copy left at its old value, in both orders
+    assert not sequential.judge(flop, config, point, settled | {"final_1": TYP.vdd}, TYP.vdd)
+    assert not sequential.judge(flop, config, point, settled | {"final_0": 0.0}, TYP.vdd)
+
+
 def test_push_out_limit(flop, config):
     point = Point("setup", "rise", "D", SLEW, SLEW)
     threshold = config["delay"] * TYP.vdd
