@@ -128,3 +128,6 @@ The third reading studied the bias rows on the klayout-pex chain and the extract
    * - 24
      - a CLK pulse width must store both a 0 over a 1 and a 1 over a 0, and the table holds the wider
      - ``test_dffr_widths.py`` on the extracted DFFR_X1 at typ nominal and slow slow-down
+   * - 25
+     - DFFR_X1's Verilog model clears on RESET_B's level, so a RESET_B tied low or low from time zero clears before any clock edge
+     - ``test_flop_model.py`` in Icarus Verilog, with RESET_B on TIELO and initialised to 0

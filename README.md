@@ -134,7 +134,7 @@ The stepped search and the bisection that it replaced were run side by side on e
 
 The search settings (push-out, glitch limit, margins, resolution, brackets, start and counts) are in the [constraints] table of spec/characterisation.toml, and a missing or garbled key stops the build naming it.
 
-Each Liberty file has VDD, VSS, VNW and VPW as pg_pins (VNW of type nwell, VPW of type pwell) and a voltage_map with that point's bias. BIASTAP, ISOCAP, FILL1 and FILL2 are listed with their area and pg_pins only, as dont_use. verilog/chirb.v takes each specify delay from the typical nominal Liberty at the middle input slew and the middle load, and a timing group with a when becomes a state-dependent path (if) on the same condition.
+Each Liberty file has VDD, VSS, VNW and VPW as pg_pins (VNW of type nwell, VPW of type pwell) and a voltage_map with that point's bias. BIASTAP, ISOCAP, FILL1 and FILL2 are listed with their area and pg_pins only, as dont_use. verilog/chirb.v takes each specify delay from the typical nominal Liberty at the middle input slew and the middle load, and a timing group with a when becomes a state-dependent path (if) on the same condition. DFFR_X1's model clears on RESET_B's level as well as on its falling edge, so a RESET_B that is tied low, or low from time zero, holds Q at 0 and QN at 1 before any clock edge, as the transistors do.
 
 ## Bias benches
 
