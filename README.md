@@ -1,6 +1,6 @@
 # Chirb
 
-Chirb is an eight-track standard-cell library for IHP SG13G2. Every NMOS transistor sits in an isolated p-well biased by VPW, and every PMOS transistor in an NWell biased by VNW, so the delay of a trim domain (one n-island with its own VNW and VPW) can be trimmed after tape-out by moving both wells in opposite directions. The published bias points are nominal (VPW 0 V, VNW at VDD), speed-up (VPW +0.3 V, VNW VDD - 0.3 V) and slow-down (VPW -0.05 V, VNW VDD + 0.05 V), and the trim path between them keeps VNW = VDD - VPW. The cells follow the eight-track architecture of the EZ130 8T library ("An Open-Source Standard-Cell Library for IHP 130 nm Developed by Students"). They are generated in Python with PDKMaster, c4m-flexcell and c4m-pdk-ihpsg13g2, finished with klayout.db, and signed off with the command `signoff`.
+Chirb is an eight-track standard-cell library for IHP SG13G2. Every NMOS transistor sits in an isolated p-well biased by VPW, and every PMOS transistor in an NWell biased by VNW, so the delay of a trim domain (one n-island with its own VNW and VPW) can be trimmed after tape-out by moving both wells in opposite directions. The published bias points are nominal (VPW 0 V, VNW at VDD), speed-up (VPW +0.3 V, VNW VDD - 0.3 V) and slow-down (VPW -0.05 V, VNW VDD + 0.05 V), and the trim path between them keeps VNW = VDD - VPW. VNW must never lie more than 0.3 V below VDD, nor VPW more than 0.3 V above VSS, during power-up and power-down too, so the well supplies come up with VDD or ahead of it and go down with it or after it. The cells follow the eight-track architecture of the EZ130 8T library ("An Open-Source Standard-Cell Library for IHP 130 nm Developed by Students"). They are generated in Python with PDKMaster, c4m-flexcell and c4m-pdk-ihpsg13g2, finished with klayout.db, and signed off with the command `signoff`.
 
 ## Use
 
