@@ -22,14 +22,14 @@ def _table_1d(kind, template, index, values, indent):
             f"{indent}  values (\"{_row(values)}\");\n{indent}}}\n")
 
 
-def condition(levels):
+def when_of(levels):
     """Input levels as a Liberty when, such as "A0 & !A1"."""
     return " & ".join(pin if level else f"!{pin}" for pin, level in levels.items())
 
 
 def _leakage(levels, watts, indent):
     """One leakage_power group; a cell without inputs, such as a tie cell, has one state and no condition."""
-    when = f'{indent}  when : "{condition(levels)}";\n' if levels else ""
+    when = f'{indent}  when : "{when_of(levels)}";\n' if levels else ""
     return f"{indent}leakage_power () {{\n{when}{indent}  value : {watts:.5g};\n{indent}}}\n"
 
 

@@ -5,7 +5,7 @@ import itertools
 import re
 from pathlib import Path
 
-from .liberty import condition
+from .liberty import when_of
 from .runs import (CharacteriseError, Tables, at_rail, header, instance, options_line, simulate, step_cap,
                    stretched, supplies)
 
@@ -24,7 +24,7 @@ class Arc:
             return ""
         if len(self.sides) != 1:
             raise CharacteriseError(f"{self.pin} to {self.output}: a conditional arc holds one side state, not {len(self.sides)}")
-        return condition(dict(self.sides[0]))
+        return when_of(dict(self.sides[0]))
 
     def label(self):
         """A name for the arc's run folders: the pin, and the side state's levels where it is conditional."""

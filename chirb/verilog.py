@@ -35,7 +35,7 @@ def module(name, library, source):
             if kind in ("combinational", "rising_edge", "clear", "preset"):
                 # a clear moves each output one way only, so its path has the one delay of that edge
                 delays = [middle(table) for edge in ("cell_rise", "cell_fall") for table in timing.get_groups(edge)]
-                when = condition(liberty.timing_when(timing), source, name)
+                when = path_condition(liberty.timing_when(timing), source, name)
                 paths.append(f"    {when}({related} => {output}) = ({', '.join(f'{delay:.4f}' for delay in delays)});\n")
             else:
                 for edge in ("rise", "fall"):
@@ -45,7 +45,7 @@ def module(name, library, source):
     return body[1].rstrip() + "\n" + specify + "endmodule\n"
 
 
-def condition(when, source, name):
+def path_condition(when, source, name):
     """A Liberty when of pins, ! and & as the if of a state-dependent path, "" for a group without one."""
     if not when:
         return ""

@@ -285,5 +285,5 @@ def test_select_pin_paths_take_their_conditions(switched_mux, tmp_path):
 @pytest.mark.parametrize("when", ["A0 | A1", "A0 &", "(A0 & A1)", "A0 * !A1"])
 def test_garbled_condition_fails(when):
     with pytest.raises(verilog.VerilogError, match="not a product of pin levels"):
-        verilog.condition(when, "mux.lib", "MUX2_X1")
-    assert verilog.condition("", "mux.lib", "MUX2_X1") == ""
+        verilog.path_condition(when, "mux.lib", "MUX2_X1")
+    assert verilog.path_condition("", "mux.lib", "MUX2_X1") == ""
