@@ -52,7 +52,7 @@ def main(argv=None):
     for corner in chosen:
         began = time.time()
         try:
-            results = characterise(corner, args.cells, args.netlists, args.runs, args.workers, config)
+            results = characterise(corner, args.cells, Path(args.netlists).resolve(), args.runs, args.workers, config)
         except (CharacteriseError, lef.LefError) as error:
             print(f"chirb.characterise: {error}", file=sys.stderr)
             return 1

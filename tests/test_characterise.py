@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from chirb import liberty, logic, runs, verilog
+from chirb import characterise, liberty, logic, runs, verilog
 from chirb.logic import Arc
 from chirb.runs import Cell, CharacteriseError, Corner
 
@@ -287,3 +287,14 @@ def test_garbled_condition_fails(when):
     with pytest.raises(verilog.VerilogError, match="not a product of pin levels"):
         verilog.path_condition(when, "mux.lib", "MUX2_X1")
     assert verilog.path_condition("", "mux.lib", "MUX2_X1") == ""
+
+
+def test_netlists_named_by_a_relative_path(tmp_path, monkeypatch):
+    netlist = ROOT / "build" / "extracted" / "TIEHI.spice"
+    if not netlist.is_file():
+        pytest.fail(f"run make extract first; missing {netlist}")
+    monkeypatch.chdir(ROOT)
+    arguments = ["--cells", "TIEHI", "--corner", TYP.name, "--netlists", "build/extracted", "--out", str(tmp_path),
+                 "--runs", str(tmp_path / "runs"), "--workers", "1"]
+    assert characterise.main(arguments) == 0
+    assert "cell (TIEHI)" in (tmp_path / f"chirb_{TYP.name}.lib").read_text()
