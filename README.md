@@ -118,9 +118,9 @@ DFFR_X1 is characterised by chirb/sequential.py with the same time step, toleran
 | CLK to Q and QN (rising_edge) | 5 by 5 delay and slew tables, as for the logic cells, with D held at each level |
 | RESET_B to Q (clear) and to QN (preset) | 5 by 5 tables, the slower of the two CLK levels |
 | setup and hold of D, recovery of RESET_B | 3 by 3 tables (constrained pin slew by CLK slew), each the value at which CLK to Q is pushed out by 10 % over its value with no edge near the clock |
-| removal of RESET_B | the earliest release after CLK for which Q stays within the glitch limit of its cleared level throughout and both latch nodes (m2 and s1) end within it of theirs, plus the removal margin; a correct removal gives no CLK to Q edge to push out |
-| min_pulse_width of CLK high and low and of RESET_B low | the narrowest pulse that still captures or clears, plus the width margin, at each constrained pin slew. A CLK pulse must store a 1 over a 0 and a 0 over a 1, a RESET_B pulse must clear at both CLK levels, and the table holds the wider |
-| pin capacitance, internal power, leakage | as for the logic cells; leakage for every input vector with each stored value, the latch nodes started from the stored value |
+| removal of RESET_B | the earliest release after CLK for which Q stays within the glitch limit of its cleared level throughout and both latch nodes (m2 and s1) end within it of theirs, plus the removal margin. A correct removal gives no CLK to Q edge to push out. |
+| min_pulse_width of CLK high and low and of RESET_B low | the narrowest pulse that still captures or clears, plus the width margin, at each constrained pin slew. A CLK pulse must store a 1 over a 0 and a 0 over a 1, a RESET_B pulse must clear at both CLK levels, and the table holds the wider of the two. |
+| pin capacitance, internal power, leakage | as for the logic cells, with leakage for every input vector and each stored value, the latch nodes started from the stored value |
 
 #### Constraint searches
 
