@@ -1,6 +1,7 @@
 import math
 
 import pytest
+from liberty.parser import LibertyParserError
 
 from chirb import liberty, runs, sequential
 from chirb.runs import CharacteriseError
@@ -111,5 +112,5 @@ def test_liberty_without_the_clock_width_fails():
 
 
 def test_garbled_liberty_fails():
-    with pytest.raises(Exception, match="(?i)parse|expected|error"):
+    with pytest.raises(LibertyParserError, match="Error on line 4"):
         clock_widths(CASES / "datasheet_garbled.lib")

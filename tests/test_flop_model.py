@@ -31,6 +31,7 @@ def test_reset_held_low_from_time_zero_clears_before_any_clock_edge(tmp_path):
     assert found["tied"] == ("0", "1"), "RESET_B on TIELO"
     assert found["initialised"] == ("0", "1"), "RESET_B a variable initialised to 0"
     assert found["released"] == ("0", "1"), "RESET_B released with CLK still low"
+    assert found["unknown"] == ("x", "x"), "RESET_B from x to 1, which clears nothing"
     assert found["clocked"] == ("1", "0"), "D = 1 taken at the first rising CLK edge"
 
 
